@@ -1,0 +1,29 @@
+* strobe_divider: res_high_po attenuator of 0.6 to ground
+* Five equal units, two above the tap and three below, so the ratio is set by count. Each unit is two
+* parallel strips, and every strip is its own instance so each draws its own mismatch.
+* Input divider: l = 25.2 gives 1.5 kohm a strip, 750 ohm a unit, 3.75 kohm in all (0.9 kohm Thevenin).
+* Reference divider: l = 104.5 gives 4 times that, with four times the area a strip.
+
+.subckt strobe_divider top tap vss w=5.73 l=25.2
+
+* upper leg, two units
+XRT1A top n1 vss sky130_fd_pr__res_high_po w={w} l={l}
+XRT1B top n1 vss sky130_fd_pr__res_high_po w={w} l={l}
+XRT2A n1 tap vss sky130_fd_pr__res_high_po w={w} l={l}
+XRT2B n1 tap vss sky130_fd_pr__res_high_po w={w} l={l}
+
+* lower leg, three units
+XRB1A tap n2 vss sky130_fd_pr__res_high_po w={w} l={l}
+XRB1B tap n2 vss sky130_fd_pr__res_high_po w={w} l={l}
+XRB2A n2 n3 vss sky130_fd_pr__res_high_po w={w} l={l}
+XRB2B n2 n3 vss sky130_fd_pr__res_high_po w={w} l={l}
+XRB3A n3 vss vss sky130_fd_pr__res_high_po w={w} l={l}
+XRB3B n3 vss vss sky130_fd_pr__res_high_po w={w} l={l}
+
+* wire load
+CWT tap vss 4f
+CWN1 n1 vss 2f
+CWN2 n2 vss 2f
+CWN3 n3 vss 2f
+
+.ends strobe_divider

@@ -1,0 +1,53 @@
+* strobe_latch: CML latch, transparent while clk is low
+
+.subckt strobe_latch inp inn clk clkb outp outn vbn vdd vss
+
+* loads, 0.41 V swing at tt and still 0.35 V at ff with low resistors
+xrp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.5
+xrn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=2.5
+
+* track pair, 4 x 5 um a side, wide for a low Vgs and headroom below
+xtp1 outn inp track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtp2 outn inp track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtp3 outn inp track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtp4 outn inp track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtn1 outp inn track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtn2 outp inn track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtn3 outp inn track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtn4 outp inn track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* neutralization, 2 x 5 um a side, drain and source tied
+* Their overlap cancels the track pair's Cgd. Without them a slave entering track kicks the
+* master toward its last decision, about 8 mV of input hysteresis at tt.
+xdp1 outp inp outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp2 outp inp outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdn1 outn inn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* cross-coupled pair, 2 x 4 um a side, steers the whole tail at the ff swing
+xlp1 outn outp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp2 outn outp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xln1 outp outn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xln2 outp outn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clock pair, 4 x 10 um a side, low Vov keeps the tail saturated at ss
+xct1 track clkb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xct2 track clkb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xct3 track clkb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xct4 track clkb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xch1 hold clk tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xch2 hold clk tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xch3 hold clk tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xch4 hold clk tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* tail, five units of the w=4 l=1 bias diode (500 uA)
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+
+* wire load, estimated until the cell is drawn
+cwop outp vss 4f
+cwon outn vss 4f
+cwtr track vss 3f
+cwho hold vss 3f
+cwta tail vss 3f
+
+.ends strobe_latch

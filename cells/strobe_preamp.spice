@@ -1,0 +1,66 @@
+* strobe_preamp: cascoded 5 V PMOS pair, 1.8 V level shifters and an NMOS gain stage
+* Polarity: outp rises when inp is above inn.
+
+.subckt strobe_preamp inp inn outp outn vbpt vbps vbn vddh vdd vss
+
+* tail, 40 times the bias diode, 1.0 mA
+XMT1 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 nf=2 ad=7.5 as=12.5 pd=32 ps=52
+XMT2 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 nf=2 ad=7.5 as=12.5 pd=32 ps=52
+XMT3 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 nf=2 ad=7.5 as=12.5 pd=32 ps=52
+XMT4 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 nf=2 ad=7.5 as=12.5 pd=32 ps=52
+
+* input pair, four strips a side for the ABBA layout, body on cs in their own well
+* W*L = 65 um^2 a side keeps the pair near 2 mV at ain; gain of the stage about 2.7
+XMPA1 dpa inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA2 dpa inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA3 dpa inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA4 dpa inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB1 dpb inn cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB2 dpb inn cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB3 dpb inn cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB4 dpb inn cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+
+* pair well to substrate
+XDWP vss cs sky130_fd_pr__model__parasitic__diode_pd2nw area=420 perim=90
+
+* cascodes, gates on vss: their sources sit one Vsg up, which keeps the pair saturated down to ain = 0.6 V
+* and hides the pair's Cgd from the outputs
+XMCA pa vss dpa cs sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
+XMCB pb vss dpb cs sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
+
+* loads to vss, 900 ohm: two 1.8 kohm strips each, 0.45 V drop at balance
+XRLA1 pa vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+XRLA2 pa vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+XRLB1 pb vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+XRLB2 pb vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+
+* level shifters, 0.25 mA each, body on the source so the lift stays near 0.7 V and leaves the
+* current source 0.3 V at ss_cold
+XMSA vss pa sa sa sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.3 pd=23 ps=29
+XMSB vss pb sb sb sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.3 pd=23 ps=29
+XDWSA vss sa sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
+XDWSB vss sb sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
+XMIA sa vbps vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=13.1 as=16.0 pd=61 ps=74
+XMIB sb vbps vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=13.1 as=16.0 pd=61 ps=74
+
+* 1.8 V stage, 0.2 mA a side into 1 kohm: output common mode vdd - 0.2 V, gain about 3
+* W*L = 9 um^2 a device keeps its offset near 1.7 mV at the pin
+XMNA outp sa cn vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=6 ad=8.7 as=11.6 pd=37 ps=50
+XMNB outn sb cn vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=6 ad=8.7 as=11.6 pd=37 ps=50
+XMNT cn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XRDA1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+XRDA2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+XRDB1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+XRDB2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+
+* wire load
+CWCS cs vss 10f
+CWPA pa vss 4f
+CWPB pb vss 4f
+CWSA sa vss 4f
+CWSB sb vss 4f
+CWCN cn vss 3f
+CWOP outp vss 6f
+CWON outn vss 6f
+
+.ends strobe_preamp

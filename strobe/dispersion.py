@@ -1,0 +1,727 @@
+"""Dispersion of the strobe comparator over DUT edge rate and overdrive.
+
+We first find the trip point at the pin by bisecting a DC input level, then bisect, edge by edge, the strobe
+time at which the decision flips. The delay of an edge is that strobe time less the time at which the ideal
+source waveform crosses the trip point, and the dispersion is the spread of these delays. The strobe time is
+the instant at which STBP crosses STBN, and the decision is the sign of QP - QN 1 ns later.
+
+An edge is named DIR_RATEns_SWINGv, for example r_0p5ns_3p0v: rising, 0.5 ns from 10 to 90 %, 3.0 V swing
+centred on 1.5 V. The figures printed on stdout are these.
+
+| Name | Unit | Value |
+|---|---|---|
+| vdd, vddh | V | supplies of the run |
+| trip_v | V | DC input level at which the decision flips |
+| delay_EDGE_ps | ps | strobe time of the flip less the source's crossing of trip_v |
+| delay_min_ps, delay_max_ps | ps | smallest and largest delay |
+| dispersion_ps | ps | delay_max_ps less delay_min_ps |
+| rise_fall_max_ps | ps | largest rise-to-fall difference at equal rate and swing, when a pair was run |
+| follower_EDGE_ma | mA | lowest sum of the follower probes over the runs of one edge |
+| follower_min_ma | mA | lowest over all edges |
+| NET_excursion_mv | mV | peak-to-peak of a bias line over all edge runs, with dots in NET as underscores |
+
+A line "worst edges: fastest EDGE, slowest EDGE" comes after dispersion_ps, and dispersion_edges.csv holds
+the table of edges.
+"""
+
+import argparse
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+VREF = 1.5
+CENTRE = 1.5
+RATES = (0.5e-9, 1e-9, 3e-9)
+SWINGS = (0.2, 1.0, 3.0)
+RAMP_PER_1090 = 1.25
+
+# strobe levels, added to vdd
+STROBE_HIGH = -0.38
+STROBE_LOW = -0.98
+STROBE_EDGE = 100e-12
+READ_DELAY = 1e-9
+DECISION_MIN = 0.1
+
+SOURCE_OHMS = 50.0
+VREF_OHMS = 1e3
+LOAD_FARADS = 20e-15
+IBIAS_AMPS = 100e-6
+
+SETTLE = 2e-9
+TRIP_SPAN = 0.1
+TRIP_RESOLUTION = 0.05e-3
+TIME_RESOLUTION = 0.25e-12
+BRACKET = (-500e-12, 1500e-12)
+TRAN_STEP = 1e-12
+MAX_STEP = 2e-12
+
+# ngspice substitutes $&vector with six significant digits, so tran may stop a few fs short of the exact
+# read-out time. A run may end this much early, or 10 ppm of its length if that is more.
+END_TOLERANCE = 0.1e-12
+
+# Bisection indices go through $& as well and stay exact only up to six digits.
+MAX_STEPS = 16
+
+SPICEINIT = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set ngbehavior=hsa",
+)
+
+NGSPICE_TROUBLE = re.compile(
+    r"error|aborted|timestep too small|is not available|could not find|unknown subckt|no such",
+    re.IGNORECASE,
+)
+
+CSV_NAME = "dispersion_edges.csv"
+
+
+class DispersionError(Exception):
+    pass
+
+
+# edges
+
+def _number_text(value):
+    text = f"{value:.1f}" if abs(value * 10 - round(value * 10)) < 1e-9 else f"{value:g}"
+    return text.replace(".", "p")
+
+
+@dataclass(frozen=True)
+class Edge:
+    direction: str
+    rate: float
+    swing: float
+
+    @property
+    def name(self):
+        return f"{self.direction}_{_number_text(self.rate * 1e9)}ns_{_number_text(self.swing)}v"
+
+    @property
+    def rising(self):
+        return self.direction == "r"
+
+    @property
+    def start_v(self):
+        return CENTRE - self.swing / 2 if self.rising else CENTRE + self.swing / 2
+
+    @property
+    def end_v(self):
+        return CENTRE + self.swing / 2 if self.rising else CENTRE - self.swing / 2
+
+    @property
+    def ramp(self):
+        return RAMP_PER_1090 * self.rate
+
+    def pwl(self, start):
+        return [(0.0, self.start_v), (start, self.start_v), (start + self.ramp, self.end_v)]
+
+    def order(self):
+        return (self.rate, self.swing, 0 if self.rising else 1)
+
+
+EDGE_NAME = re.compile(r"^([rf])_(\d+(?:p\d+)?)ns_(\d+(?:p\d+)?)v$")
+
+
+def parse_edge(name):
+    match = EDGE_NAME.match(name.strip())
+    if not match:
+        raise DispersionError(f"edge name '{name}' is not of the form r_0p5ns_3p0v")
+    direction, rate, swing = match.groups()
+    edge = Edge(direction, float(rate.replace("p", ".")) / 1e9, float(swing.replace("p", ".")))
+    if edge.rate <= 0 or edge.swing <= 0:
+        raise DispersionError(f"edge '{name}' has no rate or no swing")
+    return edge
+
+
+def all_edges():
+    return [Edge(d, rate, swing) for rate in RATES for swing in SWINGS for d in ("r", "f")]
+
+
+def edge_start(bracket=BRACKET):
+    return SETTLE + max(0.0, -bracket[0])
+
+
+# arithmetic
+
+def pwl_crossing(points, level):
+    """First time at which a piecewise-linear waveform passes through level."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 == v1:
+            continue
+        if min(v0, v1) <= level <= max(v0, v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise DispersionError(f"the source waveform never crosses {level:.6f} V")
+
+
+def steps_needed(width, resolution):
+    if width <= 0 or resolution <= 0:
+        raise DispersionError("a bisection needs a positive width and resolution")
+    return max(0, math.ceil(math.log2(width / resolution) - 1e-9))
+
+
+def bisect_step(low, high, first, middle, decided):
+    """Narrow [low, high] to the half that still holds the flip, given the decision at its low end."""
+    return (middle, high) if decided == first else (low, middle)
+
+
+def decision(difference, where=""):
+    """Sign of QP - QN, which must be at least DECISION_MIN away from zero."""
+    if not math.isfinite(difference) or abs(difference) < DECISION_MIN:
+        place = f"{where}: " if where else ""
+        raise DispersionError(
+            f"{place}QP - QN = {difference * 1e3:.1f} mV is under {DECISION_MIN * 1e3:.0f} mV, no decision"
+        )
+    return 1 if difference > 0 else -1
+
+
+def spread(delays):
+    """Dispersion with the fastest and slowest edge; ties go to the first name in sorted order."""
+    if not delays:
+        raise DispersionError("no edge delays to compare")
+    names = sorted(delays)
+    fastest = min(names, key=lambda name: delays[name])
+    slowest = max(names, key=lambda name: delays[name])
+    return delays[slowest] - delays[fastest], fastest, slowest
+
+
+def rise_fall_max(delays):
+    """Largest |rise - fall| over pairs of equal rate and swing, with the rising edge's name, or None."""
+    by_name = {name: parse_edge(name) for name in delays}
+    worst = None
+    for name in sorted(delays):
+        edge = by_name[name]
+        if not edge.rising:
+            continue
+        partner = Edge("f", edge.rate, edge.swing).name
+        if partner not in delays:
+            continue
+        difference = abs(delays[name] - delays[partner])
+        if worst is None or difference > worst[0]:
+            worst = (difference, name)
+    return worst
+
+
+# ngspice output
+
+@dataclass
+class Run:
+    index: int
+    k: int
+    difference: float
+    short: float
+
+
+@dataclass
+class Output:
+    runs: list = field(default_factory=list)
+    follower: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
+    done: bool = False
+
+
+def _integer(text):
+    value = float(text)
+    if not value.is_integer():
+        raise ValueError(text)
+    return int(value)
+
+
+def parse_output(text):
+    """Collect the DISP lines that the control loop echoes; any other DISP line is an error."""
+    output = Output()
+    for line in text.splitlines():
+        match = re.search(r"\bDISP\b(.*)$", line)
+        if not match:
+            continue
+        fields = match.group(1).split()
+        try:
+            kind = fields[0] if fields else ""
+            if kind == "run" and len(fields) == 5:
+                output.runs.append(
+                    Run(_integer(fields[1]), _integer(fields[2]), float(fields[3]), float(fields[4]) * 1e-15)
+                )
+            elif kind == "follower" and len(fields) == 3:
+                output.follower[_integer(fields[1])] = float(fields[2])
+            elif kind == "bias" and len(fields) == 5:
+                output.bias[(_integer(fields[1]), _integer(fields[2]))] = (float(fields[3]), float(fields[4]))
+            elif kind == "done" and len(fields) == 1:
+                output.done = True
+            else:
+                raise ValueError(kind)
+        except ValueError:
+            raise DispersionError(f"unparsed ngspice output line: {line.strip()}") from None
+    return output
+
+
+def ngspice_trouble(text):
+    return [line.strip() for line in text.splitlines() if NGSPICE_TROUBLE.search(line)]
+
+
+@dataclass
+class Bisection:
+    low: int
+    high: int
+    first: int
+    runs: int
+    least: float
+
+
+def replay(output, steps, where, span="of the search", tolerance=END_TOLERANCE):
+    """Check the runs of one control loop against the bisection it should have made."""
+    low, high = 0, 2**steps
+    first = None
+    least = math.inf
+    expected = list(range(-2, steps))
+    for position, run in enumerate(output.runs):
+        if position >= len(expected) or run.index != expected[position]:
+            raise DispersionError(f"{where}: ngspice reported run {run.index} out of order")
+        if run.index == -2:
+            k = low
+        elif run.index == -1:
+            k = high
+        else:
+            k = (low + high) // 2
+        if run.k != k:
+            raise DispersionError(f"{where}: ngspice ran point {run.k} where the bisection is at {k}")
+        if run.short > tolerance:
+            raise DispersionError(
+                f"{where}: the waveform ends {run.short * 1e12:.2f} ps before the read-out time (run {run.index})"
+            )
+        decided = decision(run.difference, f"{where}, run {run.index}")
+        least = min(least, abs(run.difference))
+        if run.index == -2:
+            first = decided
+        elif run.index == -1:
+            if decided == first:
+                raise DispersionError(
+                    f"{where}: the bracket {span} does not flip, the decision is {decided:+d} at both ends"
+                )
+        else:
+            low, high = bisect_step(low, high, first, k, decided)
+    if len(output.runs) != len(expected) or not output.done:
+        raise DispersionError(
+            f"{where}: ngspice output ends after {len(output.runs)} of {len(expected)} runs"
+        )
+    return Bisection(low, high, first, len(output.runs), least)
+
+
+# decks
+
+def _spice_number(value):
+    return f"{value:.12g}"
+
+
+def bench_lines(vdd, vddh, vin_source, strobe):
+    high = _spice_number(vdd + STROBE_HIGH)
+    low = _spice_number(vdd + STROBE_LOW)
+    half = _spice_number(STROBE_EDGE / 2)
+    before, after = f"{{{strobe} - {half}}}", f"{{{strobe} + {half}}}"
+    source_ohms = _spice_number(SOURCE_OHMS)
+    load = _spice_number(LOAD_FARADS)
+    return [
+        "xdut vin vref stbp stbn qp qn pd ibias vddh vdd vss strobe_comparator",
+        "",
+        "Vvss vss 0 0",
+        f"Vvdd vdd 0 {_spice_number(vdd)}",
+        f"Vvddh vddh 0 {_spice_number(vddh)}",
+        f"Vin vin_source 0 {vin_source}",
+        f"Rin vin_source vin {source_ohms}",
+        f"Vref vref_source 0 {_spice_number(VREF)}",
+        f"Rref vref_source vref {_spice_number(VREF_OHMS)}",
+        f"Vstbp stbp_source 0 pwl(0 {low} {before} {low} {after} {high})",
+        f"Rstbp stbp_source stbp {source_ohms}",
+        f"Vstbn stbn_source 0 pwl(0 {high} {before} {high} {after} {low})",
+        f"Rstbn stbn_source stbn {source_ohms}",
+        f"Cqp qp 0 {load}",
+        f"Cqn qn 0 {load}",
+        f"Ibias vddh ibias {_spice_number(IBIAS_AMPS)}",
+        "Vpd pd 0 0",
+    ]
+
+
+def control_lines(steps, stop, stop_step, probes=(), bias_lines=()):
+    """A .control loop that runs both ends of the bracket, then bisects on the integer dispersion_k."""
+    saves = ["v(qp)", "v(qn)", *probes, *(f"v({net})" for net in bias_lines)]
+    scalars = ["low", "high", "k", "first", "up", "index", "last", "difference", "short", "stop", "follower",
+               "bias_low", "bias_high"]
+    lines = [".control", "set num_threads=1"]
+    lines += [f"let disp_{name} = 0" for name in scalars]
+    lines += [
+        f"let disp_high = {2**steps}",
+        "let disp_index = -2",
+        f"while disp_index lt {steps}",
+        "  if disp_index eq -2",
+        "    let disp_k = disp_low",
+        "  else",
+        "    if disp_index eq -1",
+        "      let disp_k = disp_high",
+        "    else",
+        "      let disp_k = (disp_low + disp_high)/2",
+        "    end",
+        "  end",
+        "  alterparam dispersion_k = $&disp_k",
+        "  reset",
+        "  delete all",
+        "  save " + " ".join(saves),
+        f"  let disp_stop = {_spice_number(stop)} + disp_k*{_spice_number(stop_step)}",
+        f"  tran {_spice_number(TRAN_STEP)} $&disp_stop 0 {_spice_number(MAX_STEP)}",
+        "  let disp_last = length(time) - 1",
+        "  let disp_difference = v(qp)[disp_last] - v(qn)[disp_last]",
+        "  let disp_short = (disp_stop - time[disp_last])*1e15",
+        "  echo DISP run $&disp_index $&disp_k $&disp_difference $&disp_short",
+    ]
+    if probes:
+        lines += [
+            f"  let disp_follower = vecmin({' + '.join(probes)})*1e3",
+            "  echo DISP follower $&disp_index $&disp_follower",
+        ]
+    for number, net in enumerate(bias_lines):
+        lines += [
+            f"  let disp_bias_low = vecmin(v({net}))",
+            f"  let disp_bias_high = vecmax(v({net}))",
+            f"  echo DISP bias $&disp_index {number} $&disp_bias_low $&disp_bias_high",
+        ]
+    lines += [
+        "  let disp_up = disp_difference gt 0",
+        f"  if abs(disp_difference) lt {_spice_number(DECISION_MIN)}",
+        "    break",
+        "  end",
+        "  if disp_index eq -2",
+        "    let disp_first = disp_up",
+        "  else",
+        "    if disp_index eq -1",
+        "      if disp_up eq disp_first",
+        "        break",
+        "      end",
+        "    else",
+        "      if disp_up eq disp_first",
+        "        let disp_low = disp_k",
+        "      else",
+        "        let disp_high = disp_k",
+        "      end",
+        "    end",
+        "  end",
+        "  destroy all",
+        "  let disp_index = disp_index + 1",
+        "end",
+        "echo DISP done",
+        ".endc",
+    ]
+    return lines
+
+
+def deck_text(title, sources, parameters, bench, control):
+    lines = [f"* {title}"]
+    lines += [f".include {path}" for path in sources]
+    lines += [""]
+    lines += [f".param {name} = {value}" for name, value in parameters]
+    lines += [".options noinit", ""]
+    lines += bench + [""] + control + [".end", ""]
+    return "\n".join(lines)
+
+
+# runs
+
+@dataclass
+class Setup:
+    sources: tuple
+    vdd: float
+    vddh: float
+    workdir: Path
+    ngspice: str = "ngspice"
+    bracket: tuple = BRACKET
+    trip_span: float = TRIP_SPAN
+    probes: tuple = ()
+    bias_lines: tuple = ()
+
+
+@dataclass
+class Trip:
+    level: float
+    low_decision: int
+    runs: int
+
+
+@dataclass
+class EdgeResult:
+    edge: Edge
+    cross: float
+    flip: float
+    runs: int
+    least: float
+    follower: float = None
+    bias: dict = field(default_factory=dict)
+
+    @property
+    def delay(self):
+        return self.flip - self.cross
+
+
+def run_ngspice(setup, stem, text, where):
+    deck = setup.workdir / f"{stem}.sp"
+    log = setup.workdir / f"{stem}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(
+            [setup.ngspice, "-b", deck.name], cwd=setup.workdir, capture_output=True, text=True
+        )
+    except OSError as error:
+        raise DispersionError(f"{where}: could not start {setup.ngspice}: {error}") from None
+    log.write_text(done.stdout + done.stderr)
+    trouble = ngspice_trouble(done.stdout + "\n" + done.stderr)
+    if done.returncode != 0 or trouble:
+        detail = trouble[0] if trouble else f"exit status {done.returncode}"
+        raise DispersionError(f"{where}: ngspice failed ({detail}), see {log}")
+    try:
+        return parse_output(done.stdout)
+    except DispersionError as error:
+        raise DispersionError(f"{where}: {error}, see {log}") from None
+
+
+def find_trip(setup):
+    low = VREF - setup.trip_span
+    width = 2 * setup.trip_span
+    steps = steps_needed(width, TRIP_RESOLUTION)
+    if steps > MAX_STEPS:
+        raise DispersionError("the trip search span is too wide for its resolution")
+    quantum = width / 2**steps
+    level = f"{{{_spice_number(low)} + dispersion_k*{_spice_number(quantum)}}}"
+    bench = bench_lines(setup.vdd, setup.vddh, f"dc {level}", _spice_number(SETTLE))
+    control = control_lines(steps, SETTLE + READ_DELAY, 0.0)
+    text = deck_text("nelda-strobe dispersion, trip point", setup.sources, [("dispersion_k", "0")], bench, control)
+    output = run_ngspice(setup, "dispersion_trip", text, "trip search")
+    span = f"{low:g} V to {low + width:g} V"
+    result = replay(output, steps, "trip search", span)
+    return Trip(low + (result.low + result.high) / 2 * quantum, result.first, result.runs)
+
+
+def measure_edge(setup, edge, trip):
+    start = edge_start(setup.bracket)
+    points = edge.pwl(start)
+    try:
+        cross = pwl_crossing(points, trip.level)
+    except DispersionError as error:
+        raise DispersionError(f"edge {edge.name}: {error}") from None
+    width = setup.bracket[1] - setup.bracket[0]
+    steps = steps_needed(width, TIME_RESOLUTION)
+    if steps > MAX_STEPS:
+        raise DispersionError("the strobe bracket is too wide for its resolution")
+    quantum = width / 2**steps
+    first = cross + setup.bracket[0]
+    strobe = f"({_spice_number(first)} + dispersion_k*{_spice_number(quantum)})"
+    source = "pwl(" + " ".join(f"{_spice_number(t)} {_spice_number(v)}" for t, v in points) + ")"
+    bench = bench_lines(setup.vdd, setup.vddh, source, strobe)
+    control = control_lines(steps, first + READ_DELAY, quantum, setup.probes, setup.bias_lines)
+    title = f"nelda-strobe dispersion, edge {edge.name}"
+    text = deck_text(title, setup.sources, [("dispersion_k", "0")], bench, control)
+    output = run_ngspice(setup, f"dispersion_{edge.name}", text, f"edge {edge.name}")
+    span = f"{setup.bracket[0] * 1e12:g} ps to {setup.bracket[1] * 1e12:g} ps from the source crossing"
+    tolerance = max(END_TOLERANCE, 1e-5 * (first + width + READ_DELAY))
+    result = replay(output, steps, f"edge {edge.name}", span, tolerance)
+
+    # The early end sees the settled start level, so it must decide as the trip search did there.
+    expected = trip.low_decision if edge.rising else -trip.low_decision
+    if result.first != expected:
+        raise DispersionError(
+            f"edge {edge.name}: the early end of the bracket decides {result.first:+d}, "
+            f"but a DC level of {edge.start_v:g} V decides {expected:+d}"
+        )
+
+    flip = first + (result.low + result.high) / 2 * quantum
+    measured = EdgeResult(edge, cross, flip, result.runs, result.least)
+    if setup.probes:
+        if len(output.follower) != result.runs:
+            raise DispersionError(f"edge {edge.name}: follower probes missing from some runs")
+        measured.follower = min(output.follower.values())
+    for number, net in enumerate(setup.bias_lines):
+        levels = [output.bias[key] for key in output.bias if key[1] == number]
+        if len(levels) != result.runs:
+            raise DispersionError(f"edge {edge.name}: bias line {net} missing from some runs")
+        measured.bias[net] = (min(low for low, _ in levels), max(high for _, high in levels))
+    return measured
+
+
+def measure(setup, edges, jobs):
+    # ngspice reads .spiceinit from its working folder, and signoff leaves none there for a command bench.
+    setup.workdir.mkdir(parents=True, exist_ok=True)
+    spiceinit = setup.workdir / ".spiceinit"
+    if not spiceinit.exists():
+        spiceinit.write_text("\n".join(SPICEINIT) + "\n")
+
+    trip = find_trip(setup)
+    results, errors = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(measure_edge, setup, edge, trip): edge for edge in edges}
+        for future in concurrent.futures.as_completed(futures):
+            edge = futures[future]
+            try:
+                results[edge.name] = future.result()
+            except DispersionError as error:
+                errors.append((edge.order(), str(error)))
+    if errors:
+        raise DispersionError("; ".join(message for _, message in sorted(errors)))
+    return trip, [results[edge.name] for edge in sorted(edges, key=Edge.order)]
+
+
+# report
+
+def fixed(value, digits):
+    text = f"{value:.{digits}f}"
+    return f"{0.0:.{digits}f}" if float(text) == 0 else text
+
+
+def net_label(net):
+    return re.sub(r"[^A-Za-z0-9_]", "_", net)
+
+
+def report_lines(setup, trip, results):
+    delays = {result.edge.name: result.delay * 1e12 for result in results}
+    dispersion, fastest, slowest = spread(delays)
+    lines = [f"vdd = {setup.vdd:g}", f"vddh = {setup.vddh:g}", f"trip_v = {fixed(trip.level, 6)}"]
+    lines += [f"delay_{name}_ps = {fixed(delays[name], 2)}" for name in delays]
+    lines += [
+        f"delay_min_ps = {fixed(delays[fastest], 2)}",
+        f"delay_max_ps = {fixed(delays[slowest], 2)}",
+        f"dispersion_ps = {fixed(dispersion, 2)}",
+        f"worst edges: fastest {fastest}, slowest {slowest}",
+    ]
+    pair = rise_fall_max(delays)
+    if pair:
+        lines.append(f"rise_fall_max_ps = {fixed(pair[0], 2)}")
+    if setup.probes:
+        lines += [f"follower_{result.edge.name}_ma = {fixed(result.follower, 4)}" for result in results]
+        lines.append(f"follower_min_ma = {fixed(min(result.follower for result in results), 4)}")
+    for net in setup.bias_lines:
+        low = min(result.bias[net][0] for result in results)
+        high = max(result.bias[net][1] for result in results)
+        lines.append(f"{net_label(net)}_excursion_mv = {fixed((high - low) * 1e3, 3)}")
+    return lines
+
+
+def write_table(path, setup, results):
+    header = ["edge", "direction", "rate_ns", "swing_v", "start_v", "end_v", "cross_ns", "flip_ns",
+              "delay_ps", "runs", "least_decision_mv"]
+    if setup.probes:
+        header.append("follower_ma")
+    header += [f"{net_label(net)}_excursion_mv" for net in setup.bias_lines]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for result in results:
+            edge = result.edge
+            row = [edge.name, "rise" if edge.rising else "fall", f"{edge.rate * 1e9:g}", f"{edge.swing:g}",
+                   f"{edge.start_v:g}", f"{edge.end_v:g}", fixed(result.cross * 1e9, 6),
+                   fixed(result.flip * 1e9, 6), fixed(result.delay * 1e12, 3), result.runs,
+                   fixed(result.least * 1e3, 1)]
+            if setup.probes:
+                row.append(fixed(result.follower, 4))
+            row += [fixed((result.bias[net][1] - result.bias[net][0]) * 1e3, 3) for net in setup.bias_lines]
+            writer.writerow(row)
+
+
+# command line
+
+def _listed(text):
+    return tuple(item.strip() for item in (text or "").split(",") if item.strip())
+
+
+def _file(option, value, variable):
+    if not value:
+        raise DispersionError(f"no {option}: give --{option} or set {variable}")
+    path = Path(value).resolve()
+    if not path.is_file():
+        raise DispersionError(f"{option} file {value} does not exist")
+    return path
+
+
+def _volts(option, value, variable):
+    if value is None or value == "":
+        raise DispersionError(f"no {option}: give --{option} or set {variable}")
+    try:
+        return float(value)
+    except ValueError:
+        raise DispersionError(f"{option} '{value}' is not a number") from None
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m strobe.dispersion", description=__doc__.splitlines()[0])
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--top", default="cells/strobe_comparator.spice")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--vddh", default=os.environ.get("SIGNOFF_VDDH"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--out", help="folder of the edge table (default: the work folder)")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--edges", help="comma list such as r_0p5ns_3p0v,f_3p0ns_0p2v (default: all 18)")
+    parser.add_argument("--follower-probes", default="", help="comma list of device current vectors, summed")
+    parser.add_argument("--bias-lines", default="", help="comma list of nets such as xdut.vbpi")
+    parser.add_argument("--bracket-ps", default=f"{BRACKET[0] * 1e12:g},{BRACKET[1] * 1e12:g}",
+                        help="strobe bracket about the source crossing")
+    parser.add_argument("--trip-span-mv", type=float, default=TRIP_SPAN * 1e3)
+    parser.add_argument("--ngspice", default="ngspice")
+    return parser.parse_args(argv)
+
+
+def setup_from(options):
+    sources = (
+        _file("header", options.header, "SIGNOFF_HEADER"),
+        _file("netlist", options.netlist, "SIGNOFF_NETLIST"),
+        _file("top", options.top, "--top"),
+    )
+    if not options.workdir:
+        raise DispersionError("no work folder: give --workdir or set SIGNOFF_DIR")
+    if options.jobs < 1:
+        raise DispersionError("--jobs must be at least 1")
+    try:
+        bracket = tuple(float(item) * 1e-12 for item in options.bracket_ps.split(","))
+    except ValueError:
+        bracket = ()
+    if len(bracket) != 2 or bracket[0] >= bracket[1]:
+        raise DispersionError(f"--bracket-ps '{options.bracket_ps}' is not two rising times in ps")
+    if options.trip_span_mv <= 0:
+        raise DispersionError("--trip-span-mv must be positive")
+    return Setup(
+        sources=sources,
+        vdd=_volts("vdd", options.vdd, "SIGNOFF_VDD"),
+        vddh=_volts("vddh", options.vddh, "SIGNOFF_VDDH"),
+        workdir=Path(options.workdir).resolve(),
+        ngspice=options.ngspice,
+        bracket=bracket,
+        trip_span=options.trip_span_mv * 1e-3,
+        probes=_listed(options.follower_probes),
+        bias_lines=_listed(options.bias_lines),
+    )
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        setup = setup_from(options)
+        edges = [parse_edge(name) for name in _listed(options.edges)] if options.edges else all_edges()
+        if not edges:
+            raise DispersionError("no edges to run")
+        if len({edge.name for edge in edges}) != len(edges):
+            raise DispersionError("an edge is listed twice")
+        trip, results = measure(setup, edges, options.jobs)
+        lines = report_lines(setup, trip, results)
+        out = Path(options.out).resolve() if options.out else setup.workdir
+        out.mkdir(parents=True, exist_ok=True)
+        write_table(out / CSV_NAME, setup, results)
+    except DispersionError as error:
+        print(f"dispersion: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+* No leaf cells: the stand-in comparator defines everything itself
