@@ -32,11 +32,11 @@ CQN qn 0 20f
 
 .save v(qp) v(qn) v(vddh) v(vdd) i(vh) i(vd)
 .save @m.xdut.xfin1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xfref.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfref1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xcore.xpre.xmt1.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xcore.xpre.xmia.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xcore.xpre.xmnt.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xbias.xmdi.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xbias.xmdf.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
 tran 2p 67n 0 20p
@@ -55,13 +55,13 @@ echo "ivdd_ma = $&ivdd_ma"
 
 * branch currents
 meas tran ifin avg @m.xdut.xfin1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
-meas tran ifref avg @m.xdut.xfref.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
+meas tran ifref avg @m.xdut.xfref1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
 meas tran itail avg @m.xdut.xcore.xpre.xmt1.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
 meas tran ishift avg @m.xdut.xcore.xpre.xmia.msky130_fd_pr__pfet_01v8[id] from=5n to=65n
 meas tran istage avg @m.xdut.xcore.xpre.xmnt.msky130_fd_pr__nfet_01v8[id] from=5n to=65n
-meas tran idiode avg @m.xdut.xbias.xmdi.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
+meas tran idiode avg @m.xdut.xbias.xmdf.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
 let i_follower_in_ma = 4000 * abs(ifin)
-let i_follower_ref_ma = 1000 * abs(ifref)
+let i_follower_ref_ma = 4000 * abs(ifref)
 let i_tail_ma = 4000 * abs(itail)
 let i_shifter_ma = 1000 * abs(ishift)
 let i_stage_ma = 1000 * abs(istage)

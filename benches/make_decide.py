@@ -5,7 +5,9 @@ from pathlib import Path
 
 PERIOD_NS = 2.5
 RAMP_NS = 0.625          # 0.5 ns 10-90 %, linear
-STROBE_NS = 1.5625       # rising stbp, 50 % point, into each bit
+# Rising stbp, 50 % point, into each bit: the middle of the bit at the pin plus the comparator's own
+# delay (about 0.3 ns at typical), which a tester calibrates out of its strobe placement.
+STROBE_NS = 1.8625
 SETTLE_BITS = 2
 REST_NS = 1200.0         # five times the slowest bias-line time constant
 

@@ -12,23 +12,21 @@ VSIG sig 0 1.5 ac 1
 RSIG sig vin 50
 VREFS refs 0 1.5
 RREF refs vref 1k
-VSTBP stbp 0 {stblo}
-VSTBN stbn 0 {stbhi}
+.include cells/strobe_comparator.spice
+VSTBP stbps 0 {stblo}
+RSTBP stbps stbp 50
+VSTBN stbns 0 {stbhi}
+RSTBN stbns stbn 50
 
-XFIN1 vin sin vbpi vddh 0 strobe_follower
-XFIN2 vin sin vbpi vddh 0 strobe_follower
-XFIN3 vin sin vbpi vddh 0 strobe_follower
-XFIN4 vin sin vbpi vddh 0 strobe_follower
-XFREF vref sref vbpr vddh 0 strobe_follower
-XCORE sin sref lp ln vbpt vbps vbn vddh vdd 0 strobe_core
-XMASTER lp ln stbp stbn mp mn vbn vdd 0 strobe_latch
-XBIAS ibias pd vbpi vbpr vbpt vbps vbn vddh vdd 0 strobe_bias
+XDUT vin vref stbp stbn qp qn pd ibias vddh vdd 0 strobe_comparator
+CQP qp 0 20f
+CQN qn 0 20f
 
 .control
 ac dec 40 1meg 20g
-let gain = vm(lp, ln) / vm(xcore.ain, xcore.aref)
-let gain_pin = vm(lp, ln)
-let ratio = vm(xcore.ain)
+let gain = vm(xdut.lp, xdut.ln) / vm(xdut.xcore.ain, xdut.xcore.aref)
+let gain_pin = vm(xdut.lp, xdut.ln)
+let ratio = vm(xdut.xcore.ain)
 meas ac preamp_gain find gain at=1meg
 meas ac pin_gain find gain_pin at=1meg
 meas ac ain_ratio find ratio at=1meg

@@ -2,7 +2,7 @@
 * In power-down pd shunts ibias to vss and pulls vbn low; the PMOS lines then rise through their
 * starved diodes and every current source in the IP turns off.
 
-.subckt strobe_bias ibias pd vbpi vbpr vbpt vbps vbn vddh vdd vss
+.subckt strobe_bias ibias pd vbpf vbpt vbps vbn vddh vdd vss
 
 * master diode, 100 uA
 XMN0 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
@@ -11,14 +11,12 @@ XMN0 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 p
 XMPD ibias pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
 
 * 25 uA legs, quarter copies of the master diode
-XMLI vbpi ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
-XMLR vbpr ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
+XMLF vbpf ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 XMLT vbpt ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 XMLS vbps ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 
-* 5 V PMOS diodes, the unit of every follower source and of the tail (w=2.5 l=1 at 25 uA)
-XMDI vbpi vbpi vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
-XMDR vbpr vbpr vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
+* 5 V PMOS diodes at 25 uA: the unit of the follower sources (w=1.25 l=0.5) and of the tail (w=2.5 l=1)
+XMDF vbpf vbpf vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.63 as=0.63 pd=3.5 ps=3.5
 XMDT vbpt vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 
 * 1.8 V PMOS diode, the unit of the shifter sources (w=5 l=0.5 at 25 uA, about 0.2 V overdrive)
@@ -30,21 +28,19 @@ XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8
 XMNPD vbn pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * decoupling, each line to the supply its sources sit on, so an edge at the drains barely moves Vsg
-* vbpi carries the largest kick (the input sources' Cgd sees the whole pin swing)
-XCI1 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI2 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI3 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI4 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI5 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI6 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI7 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI8 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI9 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI10 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCI11 vbpi vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCR1 vbpr vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCR2 vbpr vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCR3 vbpr vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vbpf takes the input sources' Cgd times the pin swing; both followers share it, so what is left
+* moves sin and sref alike
+XCF1 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF3 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF4 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF5 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF6 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF7 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF8 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF9 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF10 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF11 vbpf vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCT1 vbpt vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCT2 vbpt vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCT3 vbpt vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -52,8 +48,7 @@ XCS1 vbps vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCN1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire load
-CWI vbpi vss 20f
-CWR vbpr vss 20f
+CWF vbpf vss 30f
 CWT vbpt vss 10f
 CWS vbps vss 10f
 CWN vbn vss 20f

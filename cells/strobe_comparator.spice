@@ -2,12 +2,15 @@
 
 .subckt strobe_comparator vin vref stbp stbn qp qn pd ibias vddh vdd vss
 
-* input follower, four units; reference follower, one unit of the same devices
-XFIN1 vin sin vbpi vddh vss strobe_follower
-XFIN2 vin sin vbpi vddh vss strobe_follower
-XFIN3 vin sin vbpi vddh vss strobe_follower
-XFIN4 vin sin vbpi vddh vss strobe_follower
-XFREF vref sref vbpr vddh vss strobe_follower
+* input and reference followers, four units each on one gate line
+XFIN1 vin sin vbpf vddh vss strobe_follower
+XFIN2 vin sin vbpf vddh vss strobe_follower
+XFIN3 vin sin vbpf vddh vss strobe_follower
+XFIN4 vin sin vbpf vddh vss strobe_follower
+XFREF1 vref sref vbpf vddh vss strobe_follower
+XFREF2 vref sref vbpf vddh vss strobe_follower
+XFREF3 vref sref vbpf vddh vss strobe_follower
+XFREF4 vref sref vbpf vddh vss strobe_follower
 
 XCORE sin sref lp ln vbpt vbps vbn vddh vdd vss strobe_core
 
@@ -15,11 +18,11 @@ XCORE sin sref lp ln vbpt vbps vbn vddh vdd vss strobe_core
 XMASTER lp ln stbp stbn mp mn vbn vdd vss strobe_latch
 XSLAVE mp mn stbn stbp qp qn vbn vdd vss strobe_latch
 
-XBIAS ibias pd vbpi vbpr vbpt vbps vbn vddh vdd vss strobe_bias
+XBIAS ibias pd vbpf vbpt vbps vbn vddh vdd vss strobe_bias
 
 * wire load between blocks
 CWSIN sin vss 15f
-CWSREF sref vss 10f
+CWSREF sref vss 15f
 CWLP lp vss 8f
 CWLN ln vss 8f
 CWMP mp vss 8f

@@ -3,30 +3,33 @@
 
 .subckt strobe_preamp inp inn outp outn vbpt vbps vbn vddh vdd vss
 
-* tail, 40 times the bias diode, 1.0 mA
-XMT1 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 nf=2 ad=7.5 as=12.5 pd=32 ps=52
-XMT2 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 nf=2 ad=7.5 as=12.5 pd=32 ps=52
-XMT3 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 nf=2 ad=7.5 as=12.5 pd=32 ps=52
-XMT4 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 nf=2 ad=7.5 as=12.5 pd=32 ps=52
+* tail, 32 times the bias diode, 0.8 mA
+XMT1 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6.0 as=10.0 pd=26 ps=42
+XMT2 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6.0 as=10.0 pd=26 ps=42
+XMT3 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6.0 as=10.0 pd=26 ps=42
+XMT4 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6.0 as=10.0 pd=26 ps=42
 
-* input pair, four strips a side for the ABBA layout, body on cs in their own well
+* input pair, four strips a side for the ABBA layout, body on vddh: with the body on cs an off device
+* accumulates, and its whole gate capacitance then couples cs steps onto its input
 * W*L = 65 um^2 a side keeps the pair near 2 mV at ain; gain of the stage about 2.7
-XMPA1 dpa inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
-XMPA2 dpa inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
-XMPA3 dpa inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
-XMPA4 dpa inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
-XMPB1 dpb inn cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
-XMPB2 dpb inn cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
-XMPB3 dpb inn cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
-XMPB4 dpb inn cs cs sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA1 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA2 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA3 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA4 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB1 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB2 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB3 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB4 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
 
-* pair well to substrate
-XDWP vss cs sky130_fd_pr__model__parasitic__diode_pd2nw area=420 perim=90
+* bleeds, 50 uA into each cascode source: they keep an off side's cascode conducting, so its source
+* node stays near its operating level instead of collapsing by 0.8 V and holding the recovery for 0.35 ns
+XMBA dpa vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=11 ps=11
+XMBB dpb vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=11 ps=11
 
 * cascodes, gates on vss: their sources sit one Vsg up, which keeps the pair saturated down to ain = 0.6 V
 * and hides the pair's Cgd from the outputs
-XMCA pa vss dpa cs sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
-XMCB pb vss dpb cs sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
+XMCA pa vss dpa vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
+XMCB pb vss dpb vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
 
 * loads to vss, 900 ohm: two 1.8 kohm strips each, 0.45 V drop at balance
 XRLA1 pa vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5

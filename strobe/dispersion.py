@@ -172,8 +172,15 @@ def bisect_step(low, high, first, middle, decided):
     return (middle, high) if decided == first else (low, middle)
 
 
-def decision(difference, where=""):
-    """Sign of QP - QN, which must be at least DECISION_MIN away from zero."""
+def decision(difference, where="", strict=True):
+    """Sign of QP - QN, which must be at least DECISION_MIN away from zero.
+
+    Inside a bracket (strict=False) the bisection closes in on the latch's metastable point, where a
+    strobe may leave QP - QN small at the read-out; its sign still tells which side of the flip the
+    strobe fell, so only a zero or a non-finite difference fails there.
+    """
+    if not strict and math.isfinite(difference) and difference != 0:
+        return 1 if difference > 0 else -1
     if not math.isfinite(difference) or abs(difference) < DECISION_MIN:
         place = f"{where}: " if where else ""
         raise DispersionError(
@@ -272,6 +279,7 @@ class Bisection:
     first: int
     runs: int
     least: float
+    weak: int = 0
 
 
 def replay(output, steps, where, span="of the search", tolerance=END_TOLERANCE):
@@ -279,6 +287,7 @@ def replay(output, steps, where, span="of the search", tolerance=END_TOLERANCE):
     low, high = 0, 2**steps
     first = None
     least = math.inf
+    weak = 0
     expected = list(range(-2, steps))
     for position, run in enumerate(output.runs):
         if position >= len(expected) or run.index != expected[position]:
@@ -295,8 +304,12 @@ def replay(output, steps, where, span="of the search", tolerance=END_TOLERANCE):
             raise DispersionError(
                 f"{where}: the waveform ends {run.short * 1e12:.2f} ps before the read-out time (run {run.index})"
             )
-        decided = decision(run.difference, f"{where}, run {run.index}")
-        least = min(least, abs(run.difference))
+        bracket_end = run.index < 0
+        decided = decision(run.difference, f"{where}, run {run.index}", strict=bracket_end)
+        if bracket_end:
+            least = min(least, abs(run.difference))
+        elif abs(run.difference) < DECISION_MIN:
+            weak += 1
         if run.index == -2:
             first = decided
         elif run.index == -1:
@@ -310,7 +323,7 @@ def replay(output, steps, where, span="of the search", tolerance=END_TOLERANCE):
         raise DispersionError(
             f"{where}: ngspice output ends after {len(output.runs)} of {len(expected)} runs"
         )
-    return Bisection(low, high, first, len(output.runs), least)
+    return Bisection(low, high, first, len(output.runs), least, weak)
 
 
 # decks
@@ -392,7 +405,9 @@ def control_lines(steps, stop, stop_step, probes=(), bias_lines=()):
     lines += [
         "  let disp_up = disp_difference gt 0",
         f"  if abs(disp_difference) lt {_spice_number(DECISION_MIN)}",
-        "    break",
+        "    if disp_index lt 0",
+        "      break",
+        "    end",
         "  end",
         "  if disp_index eq -2",
         "    let disp_first = disp_up",
@@ -457,6 +472,7 @@ class EdgeResult:
     flip: float
     runs: int
     least: float
+    weak: int = 0
     follower: float = None
     bias: dict = field(default_factory=dict)
 
@@ -536,7 +552,7 @@ def measure_edge(setup, edge, trip):
         )
 
     flip = first + (result.low + result.high) / 2 * quantum
-    measured = EdgeResult(edge, cross, flip, result.runs, result.least)
+    measured = EdgeResult(edge, cross, flip, result.runs, result.least, result.weak)
     if setup.probes:
         if len(output.follower) != result.runs:
             raise DispersionError(f"edge {edge.name}: follower probes missing from some runs")
@@ -596,6 +612,7 @@ def report_lines(setup, trip, results):
     pair = rise_fall_max(delays)
     if pair:
         lines.append(f"rise_fall_max_ps = {fixed(pair[0], 2)}")
+    lines.append(f"metastable_steps = {sum(result.weak for result in results)}")
     if setup.probes:
         lines += [f"follower_{result.edge.name}_ma = {fixed(result.follower, 4)}" for result in results]
         lines.append(f"follower_min_ma = {fixed(min(result.follower for result in results), 4)}")
@@ -608,7 +625,7 @@ def report_lines(setup, trip, results):
 
 def write_table(path, setup, results):
     header = ["edge", "direction", "rate_ns", "swing_v", "start_v", "end_v", "cross_ns", "flip_ns",
-              "delay_ps", "runs", "least_decision_mv"]
+              "delay_ps", "runs", "least_decision_mv", "metastable_steps"]
     if setup.probes:
         header.append("follower_ma")
     header += [f"{net_label(net)}_excursion_mv" for net in setup.bias_lines]
@@ -620,7 +637,7 @@ def write_table(path, setup, results):
             row = [edge.name, "rise" if edge.rising else "fall", f"{edge.rate * 1e9:g}", f"{edge.swing:g}",
                    f"{edge.start_v:g}", f"{edge.end_v:g}", fixed(result.cross * 1e9, 6),
                    fixed(result.flip * 1e9, 6), fixed(result.delay * 1e12, 3), result.runs,
-                   fixed(result.least * 1e3, 1)]
+                   fixed(result.least * 1e3, 1), result.weak]
             if setup.probes:
                 row.append(fixed(result.follower, 4))
             row += [fixed((result.bias[net][1] - result.bias[net][0]) * 1e3, 3) for net in setup.bias_lines]

@@ -279,6 +279,22 @@ def test_bracket_without_flip_fails():
         dispersion.replay(output, 13, "edge f_3p0ns_0p2v")
 
 
+def test_weak_decision_inside_the_bracket_counts():
+    # a strobe that lands in the latch's metastable window still gives the side of the flip
+    text = loop_output(12, 2457.6)
+    weak_line = text.splitlines()[-2]
+    index, k = weak_line.split()[2:4]
+    sign = -1 if float(weak_line.split()[4]) < 0 else 1
+    text = text.replace(weak_line, f"DISP run {index} {k} {sign * 0.004:g} 0")
+    result = dispersion.replay(dispersion.parse_output(text), 12, "trip search")
+    assert (result.low, result.high, result.weak) == (2457, 2458, 1)
+    assert result.least == pytest.approx(0.8)
+
+    zero = text.replace(f"DISP run {index} {k} {sign * 0.004:g} 0", f"DISP run {index} {k} 0 0")
+    with pytest.raises(dispersion.DispersionError, match="under 100 mV"):
+        dispersion.replay(dispersion.parse_output(zero), 12, "trip search")
+
+
 def test_weak_decision_and_wrong_point_fail():
     weak = dispersion.parse_output(loop_output(12, 2457.6, difference=0.05))
     with pytest.raises(dispersion.DispersionError, match="under 100 mV"):
