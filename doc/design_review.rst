@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation
+from the kit's model files, with no simulation. Each finding below has a
+failing case, a severity, the fix that went into the plan or the circuit, and
+the bench, row or run that shows it. Benches are named as in
+``signoff/strobe.toml``; rows marked *project* are our own rows in that
+configuration, the others are the specification's. Where the fix changed after
+the first simulations, the table gives the circuit as it is now and the design
+notes give the history.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The master's input common mode came from pfet_01v8 shifters that do not
+       track vdd. At ff_cold the hold-side clock device carries part of the
+       tail in track, and at ss_cold the shifter source leaves saturation.
+     - blocks decide, function
+     - A resistor-loaded nfet_01v8 stage after the shifters hands the master
+       vdd - 0.2 V, the slave's input common mode.
+     - ``latch_op`` at ff_cold and ss_cold, rows ``latch_hold_leak`` (under
+       2 % of the tail) and ``latch_tail_margin`` (project); ``decide`` at
+       ff_cold.
+   * - R2
+     - With the divider's poly and the pair's input counted, the lag at ain is
+       near 300 ps, and a linear 0.5 ns ramp crosses only 0.31 ns after its
+       corner, so the front end alone spreads 40 to 60 ps.
+     - blocks dispersion
+     - Keep the 5 V pair small and cascoded, move gain to the 1.8 V stage,
+       hold RC at ain near 150 ps.
+     - ``core_ramps`` times the zero crossing of ain - aref on the 18 ramps
+       and reads RC at ain from an AC run, row ``core_ramp_spread``
+       (project) at tt and ss_hot; ``preamp_ac`` prints ``ain_rc_ps``.
+   * - R3
+     - On the 3.0 V, 0.5 ns rise the input follower must feed the divider and
+       the capacitance at sin; at 1.2 mA it cuts off and only rising edges
+       slew.
+     - blocks dispersion
+     - Follower current sized from the list of capacitance at sin plus the
+       divider current plus 0.2 mA.
+     - ``dispersion`` prints each edge's delay, ``follower_min_ma`` and
+       ``rise_fall_max_ps`` at every corner; ``core_ramps`` prints
+       ``follower_min_ma``.
+   * - R4
+     - One undecoupled gate line fed both follower sources and the tail; the
+       input source's Cgd lifted it 75 mV mid-edge and the reference side
+       lost current.
+     - blocks dispersion
+     - One gate line for each kind of current source, each decoupled by MIM.
+       The input and reference followers are now the same kind of source on
+       one line (vbpf), so what is left of a kick moves sin and sref alike.
+     - ``dispersion`` prints each line's excursion; ``bias_kick`` prints each
+       line's kick 2.5 ns after a full-span step.
+   * - R5
+     - A gain of 4 with a 40 ps pole in the 5 V pair alone needs a 3.4 mA
+       tail; with honest follower currents the power came to 55 mW.
+     - blocks power
+     - Gain split between the 5 V pair and a 1.8 V stage, bias legs at
+       25 uA, power recomputed.
+     - ``function`` prints power and every branch current, row ``power``;
+       ``preamp_ac`` prints gain and bandwidth of the loaded preamp.
+   * - R6
+     - With a 0.5 to 0.9 ns pole ahead of the pair, noise after the tap,
+       referred to the pin, rises above 200 MHz and integrates to 1.4 to
+       1.8 mV.
+     - blocks noise
+     - Front-end pole at 1.1 GHz or more, input divider Thevenin 0.9 kohm,
+       post-tap sources under 8 nV/rtHz at the pin.
+     - ``noise`` prints the density at 0.1, 1 and 2 GHz beside the integral
+       at ss_hot, row ``noise``.
+   * - R7
+     - The offset table left out the follower current sources, the
+       res_high_po head term and the shared draw of copies made with m.
+     - costs margin
+     - Every term listed; matched strips and fingers are separate instances.
+     - Row ``offset_sigma`` at 0.2, 1.5 and 2.8 V; ``divider_ratio`` with 200
+       samples (``make divider-ratio``) compares the ratio's sigma with
+       0.365 times one unit's.
+   * - R8
+     - Small bits of trip +- 10 mV alone never follow a full-swing bit, where
+       a slow front end leaves tens of mV at the next strobe.
+     - costs margin
+     - Full-swing bits come just before some small bits in the decide
+       pattern.
+     - ``decide``, row ``decide``.
+   * - R9
+     - PD at vdd level can only gate NMOS, and opening the IBIAS branch leaves
+       the bench's current source with nowhere to go.
+     - minor
+     - PD shunts ibias to vss and pulls vbn low; the PMOS lines rise through
+       their starved diodes.
+     - ``leakage`` prints ``ibias_v``, the supply currents and ``gate_max_v``,
+       row ``pd_leakage``.
+   * - R10
+     - The budget arithmetic was wrong in four places (offset sum, bias power,
+       divider Thevenin, pole frequency).
+     - minor
+     - Tables recomputed.
+     - Rows ``offset_sigma``, ``noise`` and ``power``.
+   * - R11
+     - A dispersion run that restarts ngspice for each strobe costs 10 to 15
+       minutes a corner.
+     - costs CI time
+     - Each edge bisects inside one ngspice process.
+     - ``dispersion``; its time at one corner is in the design notes.
+   * - R12
+     - With aref held by a MIM, a large edge moves the pair's common source
+       and kicks aref through the off device, a step of several mV at the pin
+       that decays with the reference divider's RC.
+     - blocks decide
+     - Found larger than planned in simulation (21 mV at the pin at tt). The
+       reference path is now a full replica of the input path with no aref
+       capacitor, and the pair's body is on vddh, so aref recovers in a few
+       hundred ps.
+     - ``bias_kick``, row ``kick_trip_shift`` (project); ``decide`` with
+       full-swing bits and rests.
+   * - R13
+     - Every figure read QP - QN 1 ns after the strobe, while the slave is
+       still transparent. A slave that can't hold, or one clocked by stbp by
+       mistake, passes function, decide and dispersion.
+     - blocks function
+     - ``function`` and ``decide`` read QP - QN a second time 2.4 ns after
+       the strobe, just before the next one, and count a wrong sign or less
+       than 100 mV there as an error.
+     - ``function`` and ``decide``; the fault ``slave_on_stbp`` clocks the
+       slave by stbp and must fail ``function_tt``.
+   * - R14
+     - The plan allowed a 10 mV step on the follower's bias line. After a long
+       rest at 0 V and a step to trip + 10 mV at a 2.8 V threshold, that step
+       lowers the follower current enough to read the input as trip - 3 mV.
+     - blocks decide
+     - The limit is referred to the pin: at most 1 mV of trip shift at the
+       next strobe after a full-span step, at every threshold. Both followers
+       share one line, so the kick is common to both sides.
+     - ``bias_kick`` at 0.2, 1.5 and 2.8 V, row ``kick_trip_shift``
+       (project).
+   * - R15
+     - In the decide pattern a full-swing bit lasts 2.5 ns, so its return edge
+       cancels most of the slow kick of its first edge, and the kick is never
+       seen.
+     - costs margin
+     - ``decide`` adds rests of 1.2 us at 0 V and at 3.0 V (five times the
+       slowest bias-line time constant), each followed directly by small bits
+       of both signs.
+     - ``decide``, row ``decide``.
