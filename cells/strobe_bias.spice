@@ -19,11 +19,11 @@ XMLS vbps ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 p
 XMDF vbpf vbpf vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.63 as=0.63 pd=3.5 ps=3.5
 XMDT vbpt vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 
-* 1.8 V PMOS diode, the unit of the shifter sources (w=5 l=0.5 at 25 uA, about 0.2 V overdrive)
-XMDS vbps vbps vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* 1.8 V PMOS diode, the unit of the shifter sources (w=12 l=0.5 at 25 uA, about 0.2 V overdrive)
+XMDS vbps vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=16 ps=23
 
 * vbn: 100 uA from a 4x copy of the shifter unit into the NMOS diode that the latch and stage tails copy
-XMPN vbn vbps vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=4.4 as=5.8 pd=23 ps=32
+XMPN vbn vbps vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=10.4 as=13.9 pd=50 ps=68
 XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMNPD vbn pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 

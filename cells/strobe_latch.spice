@@ -3,8 +3,9 @@
 .subckt strobe_latch inp inn clk clkb outp outn vbn vdd vss
 
 * loads, 0.41 V swing at tt and still 0.35 V at ff with low resistors
-xrp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.5
-xrn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=2.5
+* w=2.85 keeps their mismatch near 0.5 %, worth about 3 mV at the outputs
+xrp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.23
+xrn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.23
 
 * track pair, 4 x 5 um a side, wide for a low Vgs and headroom below
 xtp1 outn inp track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

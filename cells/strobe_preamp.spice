@@ -31,30 +31,33 @@ XMBB dpb vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=11
 XMCA pa vss dpa vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
 XMCB pb vss dpb vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
 
-* loads to vss, 900 ohm: two 1.8 kohm strips each, 0.45 V drop at balance
-XRLA1 pa vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5
-XRLA2 pa vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5
-XRLB1 pb vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5
-XRLB2 pb vss vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+* loads to vss, 1.1 kohm: two 2.2 kohm strips each, 0.5 V drop at balance
+* 0.5 V is as high as pa may sit: the shifter's Vsg of 0.85 V and its source's 0.3 V must fit under
+* vdd at 1.71 V
+XRLA1 pa vss vss sky130_fd_pr__res_high_po w=2.85 l=18.0
+XRLA2 pa vss vss sky130_fd_pr__res_high_po w=2.85 l=18.0
+XRLB1 pb vss vss sky130_fd_pr__res_high_po w=2.85 l=18.0
+XRLB2 pb vss vss sky130_fd_pr__res_high_po w=2.85 l=18.0
 
-* level shifters, 0.25 mA each, body on the source so the lift stays near 0.7 V and leaves the
-* current source 0.3 V at ss_cold
-XMSA vss pa sa sa sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.3 pd=23 ps=29
-XMSB vss pb sb sb sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.3 pd=23 ps=29
-XDWSA vss sa sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
-XDWSB vss sb sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
-XMIA sa vbps vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=13.1 as=16.0 pd=61 ps=74
-XMIB sb vbps vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=13.1 as=16.0 pd=61 ps=74
+* level shifters, 0.25 mA each, body on the source and minimum length, since pfet_01v8's threshold
+* is near 1 V at l=0.3 and longer; W*L = 9 um^2 each, 2 mV of Vt mismatch
+XMSA vss pa sa sa sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=18.9 pd=70 ps=76
+XMSB vss pb sb sb sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=18.9 pd=70 ps=76
+XDWSA vss sa sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32
+XDWSB vss sb sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32
+* shifter sources, 10 times the bias diode, 0.2 V of Vdsat
+XMIA sa vbps vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=37.7 pd=140 ps=152
+XMIB sb vbps vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=37.7 pd=140 ps=152
 
-* 1.8 V stage, 0.2 mA a side into 1 kohm: output common mode vdd - 0.2 V, gain about 3
-* W*L = 9 um^2 a device keeps its offset near 1.7 mV at the pin
-XMNA outp sa cn vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=6 ad=8.7 as=11.6 pd=37 ps=50
-XMNB outn sb cn vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=6 ad=8.7 as=11.6 pd=37 ps=50
-XMNT cn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XRDA1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-XRDA2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-XRDB1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-XRDB2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+* 1.8 V stage, 0.25 mA a side into 800 ohm: output common mode vdd - 0.2 V, gain about 3
+* W*L = 18 um^2 a device, 0.8 mV of Vt mismatch
+XMNA outp sa cn vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=12 ad=17.4 as=18.9 pd=70 ps=76
+XMNB outn sb cn vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=12 ad=17.4 as=18.9 pd=70 ps=76
+XMNT cn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XRDA1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=13.0
+XRDA2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=13.0
+XRDB1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=13.0
+XRDB2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=13.0
 
 * wire load
 CWCS cs vss 10f
