@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/strobe.toml
 
-.PHONY: all test dispersion signoff decks review-runs core-ramps divider-ratio bias-kick latch-corners pending clean
+.PHONY: all test dispersion signoff record decks review-runs core-ramps divider-ratio bias-kick latch-corners pending clean
 
 all: decks
 
@@ -22,6 +22,12 @@ dispersion: decks
 
 signoff: decks
 	signoff run $(CONFIG)
+
+# a whole sign-off run kept in doc/runs, failures too, with the commit it ran on
+record: decks
+	mkdir -p doc/runs
+	{ echo "commit $$(git rev-parse --short HEAD)"; signoff run $(CONFIG); echo; cat build/signoff/strobe/spec/table.md; } > doc/runs/signoff_strobe.txt 2>&1 || true
+	tail -n 25 doc/runs/signoff_strobe.txt
 
 pending:
 	@cat signoff/pending

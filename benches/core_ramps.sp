@@ -25,6 +25,7 @@ CQN qn 0 20f
 .save all
 .save @m.xdut.xfin1.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xfin2.xmf.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xfin3.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xfin4.xmf.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfin5.xmf.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
 set num_threads=1
@@ -90,7 +91,7 @@ foreach t1090 0.5 1 3
       if $t1090 = 0.5
         if $swing = 3.0
           if $dir > 0
-            let ifollow = @m.xdut.xfin1.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin2.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin3.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin4.xmf.msky130_fd_pr__pfet_g5v0d10v5[id]
+            let ifollow = @m.xdut.xfin1.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin2.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin3.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin4.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin5.xmf.msky130_fd_pr__pfet_g5v0d10v5[id]
             meas tran imin min ifollow from=$&delay to=$&stop
             let imin_ma = imin * 1e3
             echo "follower_min_ma = $&imin_ma"

@@ -60,7 +60,7 @@ meas tran itail avg @m.xdut.xcore.xpre.xmt1.msky130_fd_pr__pfet_g5v0d10v5[id] fr
 meas tran ishift avg @m.xdut.xcore.xpre.xmia.msky130_fd_pr__pfet_01v8[id] from=5n to=65n
 meas tran istage avg @m.xdut.xcore.xpre.xmnt.msky130_fd_pr__nfet_01v8[id] from=5n to=65n
 meas tran idiode avg @m.xdut.xbias.xmdf.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
-let i_follower_in_ma = 4000 * abs(ifin)
+let i_follower_in_ma = 5000 * abs(ifin)
 let i_follower_ref_ma = 4000 * abs(ifref)
 let i_tail_ma = 4000 * abs(itail)
 let i_shifter_ma = 1000 * abs(ishift)

@@ -2,11 +2,12 @@
 
 .subckt strobe_comparator vin vref stbp stbn qp qn pd ibias vddh vdd vss
 
-* input and reference followers, four units each on one gate line
+* input follower, five units, and reference follower, four units, on one gate line
 XFIN1 vin sin vbpf vddh vss strobe_follower
 XFIN2 vin sin vbpf vddh vss strobe_follower
 XFIN3 vin sin vbpf vddh vss strobe_follower
 XFIN4 vin sin vbpf vddh vss strobe_follower
+XFIN5 vin sin vbpf vddh vss strobe_follower
 XFREF1 vref sref vbpf vddh vss strobe_follower
 XFREF2 vref sref vbpf vddh vss strobe_follower
 XFREF3 vref sref vbpf vddh vss strobe_follower

@@ -5,9 +5,10 @@
 * input attenuator, 0.9 kohm at the tap
 XDIVI sin ain vss strobe_divider w=5.73 l=25.2
 
-* reference attenuator, the same as the input one: aref must be as stiff as ain, because the pair's
-* gate charge kicks it on every large edge and a held aref keeps that step for tens of ns
-XDIVR sref aref vss strobe_divider w=5.73 l=25.2
+* reference attenuator, 1.25 times the input one's resistance (1.1 kohm at the tap), to match the
+* reference follower's four units against the input's five. aref must be nearly as stiff as ain,
+* because the pair's gate charge kicks it on every large edge and a held aref keeps that step.
+XDIVR sref aref vss strobe_divider w=5.73 l=31.8
 
 XPRE ain aref outp outn vbpt vbps vbn vddh vdd vss strobe_preamp
 

@@ -2,7 +2,7 @@
 * Five equal units, two above the tap and three below, so the ratio is set by count. Each unit is two
 * parallel strips, and every strip is its own instance so each draws its own mismatch.
 * Input divider: l = 25.2 gives 1.5 kohm a strip, 750 ohm a unit, 3.75 kohm in all (0.9 kohm Thevenin).
-* Reference divider: l = 104.5 gives 4 times that, with four times the area a strip.
+* Reference divider: l = 31.8 gives 1.25 times that.
 
 .subckt strobe_divider top tap vss w=5.73 l=25.2
 

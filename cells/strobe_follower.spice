@@ -1,21 +1,24 @@
 * strobe_follower: one unit of the body-tied PMOS source follower
-* The input and the reference followers are four units each, on one gate line, so they run at the same
-* current density and a kick on that line moves both outputs alike.
+* The input follower is five units and the reference follower four, all on one gate line. The reference
+* divider has 1.25 times the input divider's resistance, so both followers run at the same current
+* density at every level and a kick on the line moves both outputs alike.
 
 .subckt strobe_follower in out vbp vddh vss
 
 * follower, body on its own source in its own n-well so Vsg does not move with level
-* W*L = 22.5 um^2: with four units a side the pair of followers costs 1.8 mV at the pin
+* W*L = 22.5 um^2: with five and four units the pair of followers costs 1.7 mV at the pin
 XMF vss in out out sky130_fd_pr__pfet_g5v0d10v5 w=45 l=0.5 nf=3
 + ad=15.0 as=15.0 pd=62 ps=62
 
-* n-well of the follower to substrate, on out
-XDW vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=110 perim=44
+* n-well to substrate, on out: one unit's share of the well that all units of a follower share
+XDW vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=110 perim=24
 
-* current source, 20 times the w=1.25 l=0.5 bias diode, 0.5 mA a unit
-* short and narrow to keep its Cgd (the kick onto vbpi) and its drain junction small
-XMC out vbp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 nf=2
-+ ad=7.3 as=12.5 pd=31 ps=52
+* current source, 18 times the w=1.25 l=0.5 bias diode, 0.45 mA a unit
+* Five input units give 2.25 mA: the divider's 0.74 mA at the crossing, 1.3 mA for the 280 fF at sin
+* on the 3.0 V, 0.5 ns rise (4.8 V/ns), and 0.2 mA left in the follower.
+* Short and narrow to keep its Cgd (the kick onto vbpf) and its drain junction small.
+XMC out vbp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 nf=2
++ ad=6.5 as=11.3 pd=28.5 ps=47
 
 * wire load
 CW out vss 5f

@@ -1,0 +1,100 @@
+# nelda-strobe
+
+Nelda-strobe is a latched edge comparator for the pin electronics of a digital
+tester, built at transistor level in SKY130. It compares a DUT pin (0 to 3.0 V)
+with a threshold (0.2 to 2.8 V) and latches the result on a 400 MHz CML strobe.
+Its main figure is dispersion: how far the effective strobe instant moves as the
+DUT edge's rate and overdrive change.
+
+The front end is built to stay linear over the whole pin span. Body-tied PMOS
+source followers buffer the pin and the threshold, and a res_high_po attenuator
+of 0.6 ahead of a cascoded 5 V PMOS pair keeps the pair's gates between 0.8 and
+2.5 V. A linear front end lags a smooth edge by about its RC whatever the slew
+(A Low Dispersion 2-GHz Comparator, section 4.3), so the strobe instant moves
+little with edge rate. The reference path is a full replica of the input path,
+so the threshold node is as stiff as the signal node.
+
+## Block diagram
+
+```
+ VIN  -50R-> follower x4 --sin--> divider 0.6 --ain--+
+                                                     +-> 5 V PMOS pair -> pfet_01v8   -> nfet_01v8 -lp/ln-> master --> slave --> QP/QN
+ VREF -1k--> follower x4 --sref-> divider 0.6 --aref-+   (cascoded,       shifters       stage         (STBP)     (STBN)
+             (same units, one bias line)                  R loads)
+             |<------------------------ strobe_core, the block to be drawn ------------------->|
+ IBIAS, PD -> strobe_bias -> decoupled gate lines vbpf, vbpt, vbps, vbn
+```
+
+| cell | file | contents |
+|---|---|---|
+| strobe_follower | cells/strobe_follower.spice | one follower unit: pfet_g5v0d10v5 with its body on its source, and its current source |
+| strobe_divider | cells/strobe_divider.spice | res_high_po attenuator, 2 units over 3, one instance per strip |
+| strobe_preamp | cells/strobe_preamp.spice | cascoded 5 V PMOS pair, pfet_01v8 shifters, nfet_01v8 stage |
+| strobe_core | cells/strobe_core.spice | both attenuators and the preamp |
+| strobe_latch | cells/strobe_latch.spice | CML latch, transparent while clk is low (master and slave) |
+| strobe_bias | cells/strobe_bias.spice | mirrors from IBIAS, power-down |
+| strobe_comparator | cells/strobe_comparator.spice | top level |
+
+## Ports
+
+| port | level | notes |
+|---|---|---|
+| vddh, vdd | 5.0 V and 1.8 V, each +-5 % | 0 to 100 C |
+| vin | 0 to 3.0 V | DUT pin, through 50 ohm in the benches |
+| vref | 0.2 to 2.8 V | threshold, DC, through 1 kohm in the benches |
+| stbp, stbn | CML, high vdd - 0.38 V, low vdd - 0.98 V | the master decides on the rise of stbp |
+| qp, qn | CML, common mode about vdd - 0.2 V | qp high when vin is above the threshold; held until the next strobe |
+| ibias | 100 uA into the IP | |
+| pd | vdd level, high is power-down | static |
+
+## Results
+
+All figures are from the schematic (no layout is drawn yet), simulated in
+ngspice by `signoff run signoff/strobe.toml` at the corners of the
+specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C; ss_cold 1.71/4.75 V
+0 C; ff_cold 1.89/5.25 V 0 C). The run is the one recorded in
+doc/runs/signoff_strobe.txt, which names its commit.
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with
+numpy and pytest (`python3 -m pip install -r requirements.txt`), GNU make, and
+`signoff`, the sign-off command installed on the design machines. signoff runs
+every bench at every corner and judges the figures; its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list, signoff/pending.
+
+From a fresh clone:
+
+```
+make dispersion    # the main job: the dispersion measurement at typical, with its edge table
+make test          # the tests of the project's own measurement code
+```
+
+`make signoff` runs the whole sign-off (about 11 minutes on 8 cores), and
+`bash .ci/run` is what CI runs. Longer runs outside CI are make targets whose
+results are kept in doc/runs/ (`make review-runs`).
+
+## Benches
+
+| bench | what it does |
+|---|---|
+| function | 24 PRBS bits of 0 to 3.0 V with 0.5 ns edges against 1.5 V, strobed mid-bit at 400 MHz; decisions read 1 ns after each strobe and again just before the next one; power over whole cycles and each branch current |
+| decide | finds the trip point, then trip +- 10 mV bits after full-swing bits and after 1.2 us rests at each rail, at 0.2, 1.5 and 2.8 V |
+| offset | signed trip point at the pin minus the threshold, 30 mismatch samples at each threshold |
+| noise | .noise with the master in track, input-referred density integrated from 1 kHz to 2 GHz (an estimate: ngspice has no periodic noise analysis) |
+| leakage | power-down, pin held at 0 to 3.0 V in 0.5 V steps at 100 C |
+| dispersion | strobe/dispersion.py: 18 edges, the flip instant of each bisected to 0.25 ps |
+| latch_op | one latch in track at its input common mode: hold-side leak and tail margin |
+| bias_kick | trip shift at the next strobe after a step from a long rest at a rail |
+| core_ramps | zero crossing of ain - aref for the 18 dispersion ramps, RC at ain |
+| preamp_ac | gain and bandwidth of the loaded preamp |
+| divider_ratio | the attenuator's ratio and one unit's resistance |
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan and the test of each.
+- doc/design_notes.rst: failures met while designing, with cause and fix.
+- signoff/pending: every row not met, with its figure and reason, and every part not built yet.
