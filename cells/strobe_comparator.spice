@@ -8,10 +8,16 @@ XFIN2 vin sin vbpf vddh vss strobe_follower
 XFIN3 vin sin vbpf vddh vss strobe_follower
 XFIN4 vin sin vbpf vddh vss strobe_follower
 XFIN5 vin sin vbpf vddh vss strobe_follower
-XFREF1 vref sref vbpf vddh vss strobe_follower
-XFREF2 vref sref vbpf vddh vss strobe_follower
-XFREF3 vref sref vbpf vddh vss strobe_follower
-XFREF4 vref sref vbpf vddh vss strobe_follower
+XFREF1 vrefi sref vbpf vddh vss strobe_follower
+XFREF2 vrefi sref vbpf vddh vss strobe_follower
+XFREF3 vrefi sref vbpf vddh vss strobe_follower
+XFREF4 vrefi sref vbpf vddh vss strobe_follower
+
+* threshold filter, 10 kohm and 3.6 pF (36 ns): the threshold is DC, and whatever noise the source
+* driving vref carries would otherwise reach the pair unfiltered
+XRVREF vref vrefi vss sky130_fd_pr__res_high_po w=1.41 l=43
+XCVREF1 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVREF2 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 XCORE sin sref lp ln vbpt vbps vbn vddh vdd vss strobe_core
 

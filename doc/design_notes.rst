@@ -67,6 +67,43 @@ which a tester calibrates out of its strobe placement. This is the one place
 where a bench's timing was chosen after a failure; the settling behind it is
 the front-end bandwidth that also limits ``noise`` and ``dispersion``.
 
+Offset: what lies behind the pair
+---------------------------------
+
+The first full run gave an offset sigma of 10.3 mV at 2.8 V (30 samples, tt),
+against a budget of 5.2 mV. Switching mismatch off block by block (a block's
+devices get mult=1e6, which enters only the kit's mismatch term) and
+comparing 12 samples of the same seeds at 1.5 V showed the pair block worth
+about 6 mV, the shifters and 1.8 V stage about 6 mV and the latches about
+4 mV at the pin. Behind the pair there was a gain of only 1.2 from the pin, and
+the latch loads were 3.5 um^2 strips (1.1 % mismatch each).
+
+The pair's loads could not simply grow. pfet_01v8's threshold in the kit's
+model is near 1 V at l=0.3 and longer, so a shifter at l=0.3 lifted pa by
+1.04 V and left its current source in triode with pa at 0.67 V. The shifters
+are now minimum length (0.76 V of Vsg at 0.2 mA), their sources are wider
+(w=120, 0.16 V of Vdsat), the pair's loads are 1.1 kohm (pa at 0.49 V, the
+highest that fits under vdd at 1.71 V), the 1.8 V stage is twice as wide and
+the latch loads are w=2.85 strips. The gain from the pin to pa went from 1.2
+to 1.85 and the same 12 samples gave 6.4 mV at 1.5 V.
+
+Follower current and the capacitance at sin
+-------------------------------------------
+
+With four units of 0.5 mA a side, the input follower cut off on the 3.0 V,
+0.5 ns rise. Read from the operating point at 1.5 V, one unit puts about
+50 fF on sin (the n-well 21 fF, the follower's drain junction 12 fF, the
+source's drain junction 6 fF, its overlap and wiring); with the divider's poly
+and the top-level wiring that is about 280 fF for five units, or 1.34 mA at
+4.8 V/ns. The divider takes 0.74 mA at the crossing. The input follower is now
+five units of 0.45 mA (2.25 mA) and the reference four units of the same
+(1.8 mA), with a reference divider of 1.25 times the resistance so both run at
+the same current density at every level: the trip point stays within 0.1 mV
+of the threshold at 0.2 and 2.8 V without mismatch, and the total current is
+unchanged. The follower still cuts off near the top of the fastest 3.0 V rise,
+after the crossing (``follower_r_0p5ns_3p0v_ma`` is 0.03 mA at tt), because
+the divider current grows to 1.1 mA there.
+
 Latch hysteresis
 ----------------
 
