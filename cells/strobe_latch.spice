@@ -3,9 +3,9 @@
 .subckt strobe_latch inp inn clk clkb outp outn vbn vdd vss
 
 * loads, 0.41 V swing at tt and still 0.35 V at ff with low resistors
-* w=2.85 keeps their mismatch near 0.5 %, worth about 3 mV at the outputs
-xrp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.23
-xrn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.23
+* w=4 keeps their mismatch near 0.3 %, worth about 2 mV at the outputs
+xrp vdd outp vss sky130_fd_pr__res_high_po w=4 l=9.24
+xrn vdd outn vss sky130_fd_pr__res_high_po w=4 l=9.24
 
 * track pair, 4 x 5 um a side, wide for a low Vgs and headroom below
 xtp1 outn inp track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -25,11 +25,12 @@ xdp2 outp inp outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 xdn1 outn inn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cross-coupled pair, 2 x 4 um a side, steers the whole tail at the ff swing
-xlp1 outn outp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlp2 outn outp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xln1 outp outn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xln2 outp outn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled pair, 2 x 6 um a side at l=0.25: it sets most of the latch's offset (its Vt step appears
+* 1.4 times larger at the input), and this is as large as it gets before the master's pole costs dispersion
+xlp1 outn outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp2 outn outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln1 outp outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln2 outp outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * clock pair, 4 x 10 um a side, low Vov keeps the tail saturated at ss
 xct1 track clkb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
