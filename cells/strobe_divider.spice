@@ -3,22 +3,27 @@
 * parallel strips, and every strip is its own instance so each draws its own mismatch.
 * Input divider: l = 25.2 gives 1.5 kohm a strip, 750 ohm a unit, 3.75 kohm in all (0.9 kohm Thevenin).
 * Reference divider: l = 31.8 gives 1.25 times that.
+* The strips sit in an n-well driven by the top node, so their poly capacitance is bootstrapped
+* instead of loading the tap; the well's own capacitance then lands on the follower's output.
 
 .subckt strobe_divider top tap vss w=5.73 l=25.2
 
 * upper leg, two units
-XRT1A top n1 vss sky130_fd_pr__res_high_po w={w} l={l}
-XRT1B top n1 vss sky130_fd_pr__res_high_po w={w} l={l}
-XRT2A n1 tap vss sky130_fd_pr__res_high_po w={w} l={l}
-XRT2B n1 tap vss sky130_fd_pr__res_high_po w={w} l={l}
+XRT1A top n1 top sky130_fd_pr__res_high_po w={w} l={l}
+XRT1B top n1 top sky130_fd_pr__res_high_po w={w} l={l}
+XRT2A n1 tap top sky130_fd_pr__res_high_po w={w} l={l}
+XRT2B n1 tap top sky130_fd_pr__res_high_po w={w} l={l}
 
 * lower leg, three units
-XRB1A tap n2 vss sky130_fd_pr__res_high_po w={w} l={l}
-XRB1B tap n2 vss sky130_fd_pr__res_high_po w={w} l={l}
-XRB2A n2 n3 vss sky130_fd_pr__res_high_po w={w} l={l}
-XRB2B n2 n3 vss sky130_fd_pr__res_high_po w={w} l={l}
-XRB3A n3 vss vss sky130_fd_pr__res_high_po w={w} l={l}
-XRB3B n3 vss vss sky130_fd_pr__res_high_po w={w} l={l}
+XRB1A tap n2 top sky130_fd_pr__res_high_po w={w} l={l}
+XRB1B tap n2 top sky130_fd_pr__res_high_po w={w} l={l}
+XRB2A n2 n3 top sky130_fd_pr__res_high_po w={w} l={l}
+XRB2B n2 n3 top sky130_fd_pr__res_high_po w={w} l={l}
+XRB3A n3 vss top sky130_fd_pr__res_high_po w={w} l={l}
+XRB3B n3 vss top sky130_fd_pr__res_high_po w={w} l={l}
+
+* n-well under the strips, ten strips side by side
+XDWD vss top sky130_fd_pr__model__parasitic__diode_pd2nw area={10*(w+0.6)*(l+2)} perim={2*(10*(w+0.6)+l+2)}
 
 * wire load
 CWT tap vss 4f

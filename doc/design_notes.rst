@@ -55,6 +55,31 @@ current first has to recharge that node, which held the preamp's output about
 cascode conducting. The bleeds are copies of the tail's bias diode, and their
 mismatch is worth under 0.2 mV at ain.
 
+The attenuator's RC
+-------------------
+
+Even after the reference became a replica, RC at ain stayed at 190 ps at tt and
+230 ps at ss_hot: about 100 fF of pair input and the dividers' own poly behind
+0.9 kohm. That one pole set most of the dispersion (103 ps at ss_hot), the
+noise integral (1.7 mV, since the noise added after ain is referred back
+through a gain that falls above 0.7 GHz) and the settling that failed decide
+after full-swing bits. Two changes, found in a study of copies of the cells,
+make the attenuator close to flat in frequency: the strips sit in an n-well
+driven by the divider's top node, so their poly capacitance is bootstrapped,
+and a MIM across each attenuator (98 fF on the input side, 50 fF on the
+reference side) carries the fast part of the edge. RC
+at ain fell to 61 ps at ss_hot, noise to 0.76 mV and decide at ss_hot and
+2.8 V to no errors. The well's capacitance lands on sin, which adds to the
+slew current the follower must supply on the fastest 3.0 V rise.
+
+Timestep too small
+------------------
+
+With the compensated attenuator one dispersion edge at ss_hot (f_1p0ns_0p2v)
+stopped on "timestep too small" at a follower's internal drain node. All
+simulations now use Gear integration (``[spice] options``), with which that
+edge completes.
+
 Decide strobe placement
 -----------------------
 

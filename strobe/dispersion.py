@@ -59,7 +59,8 @@ TRIP_RESOLUTION = 0.05e-3
 TIME_RESOLUTION = 0.25e-12
 BRACKET = (-500e-12, 1500e-12)
 TRAN_STEP = 1e-12
-MAX_STEP = 2e-12
+# A 2 ps limit let one edge at ss_hot stop on "timestep too small" in a latch's internal node.
+MAX_STEP = 1e-12
 
 # ngspice substitutes $&vector with six significant digits, so tran may stop a few fs short of the exact
 # read-out time. A run may end this much early, or 10 ppm of its length if that is more.
