@@ -34,8 +34,10 @@ notes give the history.
        near 300 ps, and a linear 0.5 ns ramp crosses only 0.31 ns after its
        corner, so the front end alone spreads 40 to 60 ps.
      - blocks dispersion
-     - Keep the 5 V pair small and cascoded, move gain to the 1.8 V stage,
-       hold RC at ain near 150 ps.
+     - Keep the 5 V pair small and cascoded and move gain to the 1.8 V stage.
+       Simulation still gave 230 ps at ss_hot, so the attenuators are now
+       compensated: their strips sit in a well on the divider's top node and
+       a feed-forward MIM spans each one, for under 60 ps at ss_hot.
      - ``core_ramps`` times the zero crossing of ain - aref on the 18 ramps
        and reads RC at ain from an AC run, row ``core_ramp_spread``
        (project) at tt and ss_hot; ``preamp_ac`` prints ``ain_rc_ps``.
@@ -73,7 +75,9 @@ notes give the history.
        1.8 mV.
      - blocks noise
      - Front-end pole at 1.1 GHz or more, input divider Thevenin 0.9 kohm,
-       post-tap sources under 8 nV/rtHz at the pin.
+       post-tap sources under 8 nV/rtHz at the pin. The compensated
+       attenuators put the pole at ain near 2.7 GHz at ss_hot, and an RC on
+       the threshold input filters the source driving vref.
      - ``noise`` prints the density at 0.1, 1 and 2 GHz beside the integral
        at ss_hot, row ``noise``.
    * - R7

@@ -55,7 +55,29 @@ specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C; ss_cold 1.71/4.75 V
 0 C; ff_cold 1.89/5.25 V 0 C). The run is the one recorded in
 doc/runs/signoff_strobe.txt, which names its commit.
 
-RESULTS_TABLE
+| row | limit | figure | worst at | status |
+|---|---|---|---|---|
+| function_tt: wrong decisions, 400 MHz, typical | 0 | 0 | tt | met |
+| function: wrong decisions, every corner | 0 | 0 | all four corners | met |
+| dispersion, every corner | 80 ps | 68.9 ps (54.2 to 68.9) | ss_cold | met (schematic, not yet extracted) |
+| dispersion_tt | 80 ps | 64.0 ps | tt | met |
+| dispersion_stretch | 40 ps | 68.9 ps | ss_cold | missed (stretch, gates nothing) |
+| decide: 10 mV beyond the trip point, 0.2 to 2.8 V | 0 | 4 | ss_hot and ss_cold at 0.2 and 2.8 V | missed, pending |
+| offset_sigma, 30 samples | 6 mV | 6.31 mV (5.59 to 6.31) | tt, 2.8 V | missed, pending |
+| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.770 mV | ss_hot | met |
+| pd_leakage at 100 C | 10 nA | under 0.0001 nA | every corner | met (figure from the leakage bench alone, see below) |
+| power at 400 MHz | 30 mW | 28.9 mW | tt | met |
+| model_dispersion_tt, jitter | | not built | | pending |
+| latch_hold_leak (own row) | 2 % | 1.5e-5 % | ss_cold | met |
+| latch_tail_margin (own row) | 0 mV | 93 mV | ss_cold | met |
+| kick_trip_shift (own row) | +-1 mV | 0.48 mV | ff_cold, 2.8 V | met |
+| core_ramp_spread (own row) | 40 ps | 67.5 ps | tt | missed, pending |
+
+In that run the leakage row was refused because a pin current of a few fA
+printed in nA looks like a missing unit prefix. The bench is now marked
+as printed; `signoff sim signoff/strobe.toml leakage --corner tt` then gives
+8.8e-6 nA. The kit's 5 V model has no gate current, so this is a floor, not a
+measured leakage.
 
 ## Getting started
 
