@@ -53,7 +53,11 @@ All figures are from the schematic (no layout is drawn yet), simulated in
 ngspice by `signoff run signoff/strobe.toml` at the corners of the
 specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C; ss_cold 1.71/4.75 V
 0 C; ff_cold 1.89/5.25 V 0 C). The run is the one recorded in
-doc/runs/signoff_strobe.txt, which names its commit.
+doc/runs/signoff_strobe.txt, which names its commit; its verdict was FAIL
+only because the pending list still named two rows that it met and the
+leakage figure was not yet marked as printed. `bash .ci/run` on a clean clone
+of the next commit, which changed only those files, gave the same figures and
+SIGNOFF OPEN.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
