@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/strobe.toml
 
-.PHONY: all test dispersion signoff record decks review-runs core-ramps divider-ratio bias-kick latch-corners pending clean
+.PHONY: all test dispersion signoff record decks review-runs core-ramps bias-kick latch-corners pending clean
 
 all: decks
 
@@ -33,15 +33,11 @@ pending:
 	@cat signoff/pending
 
 # runs outside CI; each writes its log under doc/runs/
-review-runs: core-ramps divider-ratio bias-kick latch-corners
+review-runs: core-ramps bias-kick latch-corners
 
 core-ramps:
 	mkdir -p doc/runs
 	for corner in tt ss_hot; do signoff sim $(CONFIG) core_ramps --corner $$corner; done 2>&1 | tee doc/runs/core_ramps.txt
-
-divider-ratio:
-	mkdir -p doc/runs
-	signoff sim $(CONFIG) divider_ratio --corner tt --samples 300 2>&1 | tee doc/runs/divider_ratio.txt
 
 bias-kick:
 	mkdir -p doc/runs

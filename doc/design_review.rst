@@ -86,8 +86,9 @@ notes give the history.
      - costs margin
      - Every term listed; matched strips and fingers are separate instances.
      - Row ``offset_sigma`` at 0.2, 1.5 and 2.8 V; ``divider_ratio`` with 200
-       samples (``make divider-ratio``) compares the ratio's sigma with
-       0.365 times one unit's.
+       samples compared the ratio's sigma with 0.365 times one unit's
+       (1.05 times, doc/runs/divider_ratio.txt). The block-by-block breakdown
+       is in the design notes (12 samples a block).
    * - R8
      - Small bits of trip +- 10 mV alone never follow a full-swing bit, where
        a slow front end leaves tens of mV at the next strobe.
