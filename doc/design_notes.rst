@@ -149,6 +149,15 @@ strobe fell; both ends of the bracket must still be full decisions, and a zero
 difference fails. The number of such steps is printed as
 ``metastable_steps``.
 
+Dispersion run time
+-------------------
+
+Each edge bisects inside one ngspice process (15 transient runs an edge, 18
+edges, two processes at a time). The first cut took 4 min 12 s at tt with a
+2 ps step limit (``signoff sim signoff/strobe.toml dispersion --corner tt``).
+With the 1 ps limit now used, the whole CI run's spec check took 1144 s on
+8 cores with all benches and corners sharing them.
+
 Bench pitfalls
 --------------
 
