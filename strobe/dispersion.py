@@ -5,6 +5,11 @@ time at which the decision flips. The delay of an edge is that strobe time less 
 source waveform crosses the trip point, and the dispersion is the spread of these delays. The strobe time is
 the instant at which STBP crosses STBN, and the decision is the sign of QP - QN 1 ns later.
 
+In use the master has decided 2.5 ns earlier, so each edge deck runs STBP and STBN at 400 MHz (50 % duty)
+for two strobes before the bisected one, the last exactly one period before it. The train moves with the
+bisected strobe, and the edge starts late enough for the earliest strobe to see the settled start level.
+The trip search strobes once after a long track phase, at a DC level, as the offset bench does.
+
 An edge is named DIR_RATEns_SWINGv, for example r_0p5ns_3p0v: rising, 0.5 ns from 10 to 90 %, 3.0 V swing
 centred on 1.5 V. The figures printed on stdout are these.
 
@@ -45,6 +50,8 @@ RAMP_PER_1090 = 1.25
 STROBE_HIGH = -0.38
 STROBE_LOW = -0.98
 STROBE_EDGE = 100e-12
+STROBE_PERIOD = 2.5e-9
+EARLIER_STROBES = 2
 READ_DELAY = 1e-9
 DECISION_MIN = 0.1
 
@@ -146,8 +153,9 @@ def all_edges():
     return [Edge(d, rate, swing) for rate in RATES for swing in SWINGS for d in ("r", "f")]
 
 
-def edge_start(bracket=BRACKET):
-    return SETTLE + max(0.0, -bracket[0])
+def edge_start(bracket=BRACKET, earlier=EARLIER_STROBES):
+    """Start of the source edge: the earliest strobe of the earliest train falls SETTLE after time zero."""
+    return SETTLE + earlier * STROBE_PERIOD + max(0.0, -bracket[0])
 
 
 # arithmetic
@@ -333,11 +341,36 @@ def _spice_number(value):
     return f"{value:.12g}"
 
 
-def bench_lines(vdd, vddh, vin_source, strobe):
+def _shifted(strobe, offset):
+    sign = "-" if offset < 0 else "+"
+    return f"{{{strobe} {sign} {_spice_number(abs(offset))}}}"
+
+
+def strobe_times(earlier):
+    """Corners of the STBP waveform, relative to the bisected strobe, with True where STBP is high after them.
+
+    Each earlier strobe rises n periods before the bisected one and falls half a period after its rise.
+    """
+    half = STROBE_EDGE / 2
+    corners = []
+    for number in range(earlier, 0, -1):
+        rise = -number * STROBE_PERIOD
+        fall = rise + STROBE_PERIOD / 2
+        corners += [(rise - half, False), (rise + half, True), (fall - half, True), (fall + half, False)]
+    corners += [(-half, False), (half, True)]
+    return corners
+
+
+def strobe_pwl(strobe, earlier, first, second):
+    """pwl() text that starts at first, takes second while STBP is high, and ends after the bisected strobe."""
+    points = [f"0 {first}"]
+    points += [f"{_shifted(strobe, offset)} {second if high else first}" for offset, high in strobe_times(earlier)]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def bench_lines(vdd, vddh, vin_source, strobe, earlier=0):
     high = _spice_number(vdd + STROBE_HIGH)
     low = _spice_number(vdd + STROBE_LOW)
-    half = _spice_number(STROBE_EDGE / 2)
-    before, after = f"{{{strobe} - {half}}}", f"{{{strobe} + {half}}}"
     source_ohms = _spice_number(SOURCE_OHMS)
     load = _spice_number(LOAD_FARADS)
     return [
@@ -350,9 +383,9 @@ def bench_lines(vdd, vddh, vin_source, strobe):
         f"Rin vin_source vin {source_ohms}",
         f"Vref vref_source 0 {_spice_number(VREF)}",
         f"Rref vref_source vref {_spice_number(VREF_OHMS)}",
-        f"Vstbp stbp_source 0 pwl(0 {low} {before} {low} {after} {high})",
+        f"Vstbp stbp_source 0 {strobe_pwl(strobe, earlier, low, high)}",
         f"Rstbp stbp_source stbp {source_ohms}",
-        f"Vstbn stbn_source 0 pwl(0 {high} {before} {high} {after} {low})",
+        f"Vstbn stbn_source 0 {strobe_pwl(strobe, earlier, high, low)}",
         f"Rstbn stbn_source stbn {source_ohms}",
         f"Cqp qp 0 {load}",
         f"Cqn qn 0 {load}",
@@ -457,6 +490,7 @@ class Setup:
     trip_span: float = TRIP_SPAN
     probes: tuple = ()
     bias_lines: tuple = ()
+    earlier: int = EARLIER_STROBES
 
 
 @dataclass
@@ -521,7 +555,7 @@ def find_trip(setup):
 
 
 def measure_edge(setup, edge, trip):
-    start = edge_start(setup.bracket)
+    start = edge_start(setup.bracket, setup.earlier)
     points = edge.pwl(start)
     try:
         cross = pwl_crossing(points, trip.level)
@@ -535,7 +569,7 @@ def measure_edge(setup, edge, trip):
     first = cross + setup.bracket[0]
     strobe = f"({_spice_number(first)} + dispersion_k*{_spice_number(quantum)})"
     source = "pwl(" + " ".join(f"{_spice_number(t)} {_spice_number(v)}" for t, v in points) + ")"
-    bench = bench_lines(setup.vdd, setup.vddh, source, strobe)
+    bench = bench_lines(setup.vdd, setup.vddh, source, strobe, setup.earlier)
     control = control_lines(steps, first + READ_DELAY, quantum, setup.probes, setup.bias_lines)
     title = f"nelda-strobe dispersion, edge {edge.name}"
     text = deck_text(title, setup.sources, [("dispersion_k", "0")], bench, control)

@@ -52,6 +52,45 @@ def rc_delay(edge, trip, tau=TAU):
     return (early + late) / 2 - (trip - low_v) / slope
 
 
+def train_delay(edge, trip, track_tau, period=2.5e-9, earlier=2, start=7.5e-9, tau=TAU, step=1e-12):
+    """Delay of a sampler behind an RC whose hold node follows the input with track_tau only while STBP is
+    low, under a strobe train of the given period, by bisection on the held value."""
+    slope = (edge.end_v - edge.start_v) / edge.ramp
+
+    def ramp_response(u):
+        return u - tau * (1 - math.exp(-u / tau)) if u > 0 else 0.0
+
+    def error(t):
+        return edge.start_v + slope * (ramp_response(t - start) - ramp_response(t - start - edge.ramp)) - trip
+
+    def held(strobe):
+        windows = [(0.0, strobe - earlier * period)]
+        windows += [(strobe - n * period + period / 2, strobe - (n - 1) * period) for n in range(earlier, 0, -1)]
+        value = error(0.0)
+        for begin, end in windows:
+            # exact for an input that is linear over each step
+            t = max(begin, start - step)
+            while t < end:
+                dt = min(step, end - t)
+                x0, x1 = error(t), error(t + dt)
+                lag = (x1 - x0) / dt * track_tau
+                value = x1 - lag + (value - x0 + lag) * math.exp(-dt / track_tau)
+                t += dt
+        return value
+
+    cross = dispersion.pwl_crossing(edge.pwl(start), trip)
+    early, late = cross - 0.5e-9, cross + 1.5e-9
+    first = held(early) > 0
+    assert (held(late) > 0) != first
+    for _ in range(26):
+        middle = (early + late) / 2
+        if (held(middle) > 0) == first:
+            early = middle
+        else:
+            late = middle
+    return (early + late) / 2 - cross
+
+
 def stand_in_variant(tmp_path, old, new):
     text = STAND_IN.read_text()
     assert old in text
@@ -89,6 +128,32 @@ def figures(stdout):
 def delays_of(values):
     return {name[len("delay_"):-len("_ps")]: value for name, value in values.items()
             if name.startswith("delay_") and name not in ("delay_min_ps", "delay_max_ps")}
+
+
+def pwl_corners(line, k=0):
+    """Times and levels of a deck's pwl() source line, with its braces evaluated at dispersion_k = k."""
+    body = re.search(r"pwl\((.*)\)$", line).group(1)
+    tokens = re.findall(r"\{[^}]*\}|\S+", body)
+    assert len(tokens) % 2 == 0, line
+    values = []
+    for token in tokens:
+        expression = token.strip("{}")
+        assert re.fullmatch(r"[0-9eE.+\-*/() ]*(dispersion_k[0-9eE.+\-*/() ]*)?", expression), token
+        values.append(float(eval(expression, {"__builtins__": {}}, {"dispersion_k": k})))
+    return list(zip(values[0::2], values[1::2]))
+
+
+def strobe_crossings(lines, k=0):
+    """Instants at which STBP crosses STBN, each with True for a rise of STBP, from a deck's source lines."""
+    stbp = pwl_corners(next(line for line in lines if line.startswith("Vstbp ")), k)
+    stbn = pwl_corners(next(line for line in lines if line.startswith("Vstbn ")), k)
+    assert [time for time, _ in stbp] == [time for time, _ in stbn]
+    crossings = []
+    for (t0, p0), (t1, p1), (_, n0), (_, n1) in zip(stbp, stbp[1:], stbn, stbn[1:]):
+        before, after = p0 - n0, p1 - n1
+        if before * after < 0:
+            crossings.append((t0 + (t1 - t0) * before / (before - after), after > 0))
+    return stbp, stbn, crossings
 
 
 def fake_ngspice(tmp_path, body):
@@ -207,6 +272,47 @@ def test_bench_lines():
     assert "Rstbp stbp_source stbp 50" in lines and "Rstbn stbn_source stbn 50" in lines
     assert "Cqp qp 0 2e-14" in lines and "Cqn qn 0 2e-14" in lines
     assert "Ibias vddh ibias 0.0001" in lines and "Vpd pd 0 0" in lines
+
+
+def test_strobe_train():
+    strobe = 10e-9
+    lines = dispersion.bench_lines(1.8, 5.0, "dc 1.5", "10e-09", earlier=2)
+    stbp, stbn, crossings = strobe_crossings(lines)
+
+    # STBP rises at -5, -2.5 and 0 ns from the bisected strobe and falls half a period after each earlier rise
+    rises = [time - strobe for time, rising in crossings if rising]
+    falls = [time - strobe for time, rising in crossings if not rising]
+    assert rises == pytest.approx([-5e-9, -2.5e-9, 0.0], abs=1e-15)
+    assert falls == pytest.approx([-3.75e-9, -1.25e-9], abs=1e-15)
+    assert [rising for _, rising in crossings] == [True, False, True, False, True]
+
+    # CML levels, complementary at every corner, 100 ps edges, low before the train and high at the end
+    assert {level for _, level in stbp} == {0.82, 1.42}
+    assert all(p + n == pytest.approx(2.24) for (_, p), (_, n) in zip(stbp, stbn))
+    assert stbp[0] == (0.0, 0.82) and stbp[-1][1] == 1.42
+    edges = [t1 - t0 for (t0, v0), (t1, v1) in zip(stbp, stbp[1:]) if v0 != v1]
+    assert edges == pytest.approx([100e-12] * 5, abs=1e-15)
+
+
+def test_trip_search_strobes_once():
+    lines = dispersion.bench_lines(1.8, 5.0, "dc 1.5", "2e-09")
+    _, _, crossings = strobe_crossings(lines)
+    assert crossings == [(pytest.approx(2e-9, abs=1e-15), True)]
+
+
+def test_train_moves_with_the_bisected_strobe():
+    lines = dispersion.bench_lines(1.8, 5.0, "dc 1.5", "(7.5e-09 + dispersion_k*2.5e-13)", earlier=2)
+    for k in (0, 4096, 8192):
+        _, _, crossings = strobe_crossings(lines, k)
+        strobe = 7.5e-9 + k * 2.5e-13
+        assert [time - strobe for time, _ in crossings] == pytest.approx(
+            [-5e-9, -3.75e-9, -2.5e-9, -1.25e-9, 0.0], abs=1e-15)
+
+
+def test_edge_starts_after_the_earliest_strobe():
+    assert dispersion.edge_start((-500e-12, 1500e-12)) == pytest.approx(2e-9 + 5e-9 + 0.5e-9)
+    assert dispersion.edge_start((300e-12, 400e-12)) == pytest.approx(7e-9)
+    assert dispersion.edge_start((-500e-12, 1500e-12), earlier=0) == pytest.approx(2.5e-9)
 
 
 def test_control_loop_saves_only_what_it_reads():
@@ -402,6 +508,29 @@ def test_edge_order_does_not_matter(tmp_path):
     assert first["trip_v"] == pytest.approx(trip, abs=TRIP_TOLERANCE)
     for name, measured in delays_of(first).items():
         assert measured == pytest.approx(rc_delay(dispersion.parse_edge(name), trip) * 1e12, abs=DELAY_TOLERANCE * 1e12)
+
+
+def test_slow_hold_sees_the_train(tmp_path):
+    # A hold node that tracks with 0.5 ns only while STBP is low keeps part of the previous strobe's value,
+    # so on the 3 ns edges, which are already moving when the last earlier strobe holds, the delay depends
+    # on the train's period and duty.
+    top = stand_in_variant(tmp_path, "i = 10*v(track)", "i = 2m*v(track)")
+    edges = ["r_3p0ns_1p0v", "f_3p0ns_0p2v"]
+    done = run_tool(*plain_args("--edges", ",".join(edges), workdir=tmp_path / "run", top=top))
+    assert done.returncode == 0, done.stderr
+    values, _ = figures(done.stdout)
+    trip = dispersion.VREF + OFFSET
+    assert values["trip_v"] == pytest.approx(trip, abs=TRIP_TOLERANCE)
+    measured = delays_of(values)
+    for name in edges:
+        edge = dispersion.parse_edge(name)
+        expected = train_delay(edge, trip, 500e-12)
+        assert measured[name] == pytest.approx(expected * 1e12, abs=DELAY_TOLERANCE * 1e12), name
+
+        # the answer must tell the train from one strobe or from twice the period
+        for other in (train_delay(edge, trip, 500e-12, earlier=0),
+                      train_delay(edge, trip, 500e-12, period=5e-9)):
+            assert abs(expected - other) > 20 * DELAY_TOLERANCE
 
 
 def test_bracket_that_does_not_flip_fails(tmp_path):

@@ -112,7 +112,7 @@ results are kept in doc/runs/ (`make review-runs`).
 | offset | signed trip point at the pin minus the threshold, 30 mismatch samples at each threshold |
 | noise | .noise with the master in track, input-referred density integrated from 1 kHz to 2 GHz (an estimate: ngspice has no periodic noise analysis) |
 | leakage | power-down, pin held at 0 to 3.0 V in 0.5 V steps at 100 C |
-| dispersion | strobe/dispersion.py: 18 edges, the flip instant of each bisected to 0.25 ps |
+| dispersion | strobe/dispersion.py: 18 edges, each strobed after two 400 MHz strobes that decide its start level, the flip instant bisected to 0.25 ps |
 | latch_op | one latch in track at its input common mode: hold-side leak and tail margin |
 | bias_kick | trip shift at the next strobe after a step from a long rest at a rail |
 | core_ramps | zero crossing of ain - aref for the 18 dispersion ramps, RC at ain |
