@@ -719,6 +719,8 @@ def arguments(argv):
     parser.add_argument("--bracket-ps", default=f"{BRACKET[0] * 1e12:g},{BRACKET[1] * 1e12:g}",
                         help="strobe bracket about the source crossing")
     parser.add_argument("--trip-span-mv", type=float, default=TRIP_SPAN * 1e3)
+    parser.add_argument("--earlier-strobes", default=str(EARLIER_STROBES),
+                        help="400 MHz strobes ahead of the bisected one (0 for a lone strobe)")
     parser.add_argument("--ngspice", default="ngspice")
     return parser.parse_args(argv)
 
@@ -741,6 +743,8 @@ def setup_from(options):
         raise DispersionError(f"--bracket-ps '{options.bracket_ps}' is not two rising times in ps")
     if options.trip_span_mv <= 0:
         raise DispersionError("--trip-span-mv must be positive")
+    if not re.fullmatch(r"\d+", options.earlier_strobes.strip()):
+        raise DispersionError(f"--earlier-strobes '{options.earlier_strobes}' is not a whole number")
     return Setup(
         sources=sources,
         vdd=_volts("vdd", options.vdd, "SIGNOFF_VDD"),
@@ -751,6 +755,7 @@ def setup_from(options):
         trip_span=options.trip_span_mv * 1e-3,
         probes=_listed(options.follower_probes),
         bias_lines=_listed(options.bias_lines),
+        earlier=int(options.earlier_strobes),
     )
 
 

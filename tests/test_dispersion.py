@@ -527,10 +527,23 @@ def test_slow_hold_sees_the_train(tmp_path):
         expected = train_delay(edge, trip, 500e-12)
         assert measured[name] == pytest.approx(expected * 1e12, abs=DELAY_TOLERANCE * 1e12), name
 
-        # the answer must tell the train from one strobe or from twice the period
+        # the answer must tell the train from a lone strobe or from twice the period
         for other in (train_delay(edge, trip, 500e-12, earlier=0),
                       train_delay(edge, trip, 500e-12, period=5e-9)):
             assert abs(expected - other) > 20 * DELAY_TOLERANCE
+
+
+def test_lone_strobe_on_request(tmp_path):
+    top = stand_in_variant(tmp_path, "i = 10*v(track)", "i = 2m*v(track)")
+    done = run_tool(*plain_args("--edges", "f_3p0ns_0p2v", "--earlier-strobes", "0", workdir=tmp_path / "run",
+                                top=top))
+    assert done.returncode == 0, done.stderr
+    values, _ = figures(done.stdout)
+    edge = dispersion.parse_edge("f_3p0ns_0p2v")
+    expected = train_delay(edge, dispersion.VREF + OFFSET, 500e-12, earlier=0, start=2.5e-9)
+    assert values["delay_f_3p0ns_0p2v_ps"] == pytest.approx(expected * 1e12, abs=DELAY_TOLERANCE * 1e12)
+    decks = (tmp_path / "run" / "dispersion_f_3p0ns_0p2v.sp").read_text().splitlines()
+    assert len(strobe_crossings(decks)[2]) == 1
 
 
 def test_bracket_that_does_not_flip_fails(tmp_path):
@@ -614,4 +627,8 @@ def test_missing_inputs_fail(tmp_path):
 
     done = run_tool(*arguments, "--edges", "r_0p5ns")
     assert done.returncode != 0 and "not of the form" in done.stderr
+
+    for count in ("-1", "two", "1.5", ""):
+        done = run_tool(*arguments, "--earlier-strobes", count)
+        assert done.returncode != 0 and "--earlier-strobes" in done.stderr
     assert not list(tmp_path.glob("*.sp"))
