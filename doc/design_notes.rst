@@ -158,6 +158,45 @@ edges, two processes at a time). The first cut took 4 min 12 s at tt with a
 With the 1 ps limit now used, the whole CI run's spec check took 1144 s on
 8 cores with all benches and corners sharing them.
 
+The strobe train below made each transient run about twice as long (the edge
+now starts 7.5 ns in, against 2.5 ns) and adds four latch transitions before
+the bisected strobe. The same command took 25 min 13 s at tt, so the bench now
+has a 60 minute time-out in place of signoff's default of 30.
+
+Dispersion under a 400 MHz strobe train
+---------------------------------------
+
+The first dispersion run strobed once after a long track phase. In use the
+master has latched the previous bit 2.5 ns earlier, and a latch that carries
+part of that decision into the next track phase moves rising and falling
+edges apart, which a lone strobe never shows. Each edge deck now runs two
+earlier strobes at 400 MHz and 50 % duty, the last one exactly one period
+before the bisected strobe, and the train moves with it. Both earlier strobes
+see the edge's start level, so the master enters its last track phase decided
+against the coming edge. The trip search still strobes once at a DC level,
+as the offset bench does, because a train at a DC level next to the trip
+point would leave each earlier decision metastable.
+
+At tt (schematic) the dispersion went from 64.0 ps to 67.4 ps. We ran the
+four extreme edges again with ``--earlier-strobes 0`` to see what the train
+does to each of them.
+
+=============  ============  ==========
+edge           lone strobe   train
+=============  ============  ==========
+r_0p5ns_3p0v   373.2 ps      391.5 ps
+f_0p5ns_3p0v   339.2 ps      357.1 ps
+r_3p0ns_0p2v   403.2 ps      424.4 ps
+f_3p0ns_0p2v   401.5 ps      423.2 ps
+=============  ============  ==========
+
+The decided master costs every edge about 20 ps, a little more on the slow
+small edges (21 ps) than on the fast full-swing ones (18 ps), which is the
+3.4 ps added to the spread. Rise and fall move together, so the largest
+rise-to-fall difference stays at 34 ps (33.9 ps alone, 34.4 ps with the
+train). It comes from the 0.5 ns, 3.0 V pair, where the follower cuts off on
+the rise.
+
 Bench pitfalls
 --------------
 
