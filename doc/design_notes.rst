@@ -194,8 +194,8 @@ The decided master costs every edge about 20 ps, a little more on the slow
 small edges (21 ps) than on the fast full-swing ones (18 ps), which is the
 3.4 ps added to the spread. Rise and fall move together, so the largest
 rise-to-fall difference stays at 34 ps (33.9 ps alone, 34.4 ps with the
-train). It comes from the 0.5 ns, 3.0 V pair, where the follower cuts off on
-the rise.
+train). It is at the 0.5 ns, 3.0 V pair, and that rise is the edge on which
+the follower cuts off (``follower_r_0p5ns_3p0v_ma`` is 0.0001 mA).
 
 Bench pitfalls
 --------------
