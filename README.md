@@ -99,7 +99,9 @@ make dispersion    # the main job: the dispersion measurement at typical, with i
 make test          # the tests of the project's own measurement code
 ```
 
-`make signoff` runs the whole sign-off (about 11 minutes on 8 cores), and
+`make signoff` runs the whole sign-off (about 11 minutes on 8 cores before the
+dispersion bench ran a strobe train; that bench alone now takes about 25 minutes
+a corner on two processes at tt), and
 `bash .ci/run` is what CI runs. Longer runs outside CI are make targets whose
 results are kept in doc/runs/ (`make review-runs`).
 
