@@ -8,10 +8,13 @@ CONFIG := signoff/strobe.toml
 all: decks
 
 # generated decks
-decks: benches/decide.sp
+decks: benches/decide.sp benches/settling.sp
 
 benches/decide.sp: benches/make_decide.py
 	$(PYTHON) benches/make_decide.py
+
+benches/settling.sp: benches/make_settling.py benches/make_decide.py
+	cd benches && $(PYTHON) make_settling.py
 
 test: decks
 	$(PYTHON) -m pytest -q tests

@@ -49,44 +49,44 @@ def pwl(slots):
     return points, level
 
 
+def strobe_lines(starts):
+    """PWL points of STBP and STBN, one 100 ps edge pair a bit, the rising STBP at STROBE_NS into it."""
+    stbp = ["0n {stblo}"]
+    stbn = ["0n {stbhi}"]
+    for start in starts:
+        rise0 = start + STROBE_NS - 0.05
+        rise1, fall0, fall1 = rise0 + 0.1, rise0 + 1.25, rise0 + 1.35
+        stbp += [f"{rise0:.4f}n {{stblo}}", f"{rise1:.4f}n {{stbhi}}", f"{fall0:.4f}n {{stbhi}}", f"{fall1:.4f}n {{stblo}}"]
+        stbn += [f"{rise0:.4f}n {{stbhi}}", f"{rise1:.4f}n {{stblo}}", f"{fall0:.4f}n {{stblo}}", f"{fall1:.4f}n {{stbhi}}"]
+    return stbp, stbn
+
+
+def wrap(items, count):
+    out = []
+    while items:
+        out.append("+ " + " ".join(items[:count]))
+        items = items[count:]
+    return "\n".join(out)
+
+
 def main():
     slots, end = bits()
     points, last = pwl(slots)
     stop = end + 2.5
     points.append((stop, last))
-    words = [f"{t:.4f}n {v}" for t, v in points]
-    lines = []
-    while words:
-        lines.append("+ " + " ".join(words[:4]))
-        words = words[4:]
+    pin = wrap([f"{t:.4f}n {v}" for t, v in points], 4)
 
     # one code a slot: 1 for a high bit, 0 for a low one, 2 for a rest
     # (ngspice's compose reads "1 -1" as a subtraction, so no signs here)
     wants = " ".join("2" if name.startswith("REST") else "1" if name in ("H", "R1") else "0"
                      for name, _, _, _ in slots)
     # strobes run only in the whole-bit slots; a rest holds the master in track
-    stb = []
-    for _, start, length, ok in slots:
-        if ok:
-            edge = start + STROBE_NS - 0.05
-            stb.append((edge, edge + 0.1, edge + 1.25, edge + 1.35))
-    stbp = ["0n {stblo}"]
-    stbn = ["0n {stbhi}"]
-    for rise0, rise1, fall0, fall1 in stb:
-        stbp += [f"{rise0:.4f}n {{stblo}}", f"{rise1:.4f}n {{stbhi}}", f"{fall0:.4f}n {{stbhi}}", f"{fall1:.4f}n {{stblo}}"]
-        stbn += [f"{rise0:.4f}n {{stbhi}}", f"{rise1:.4f}n {{stblo}}", f"{fall0:.4f}n {{stblo}}", f"{fall1:.4f}n {{stbhi}}"]
-
-    def wrap(items):
-        out = []
-        while items:
-            out.append("+ " + " ".join(items[:6]))
-            items = items[6:]
-        return "\n".join(out)
+    stbp, stbn = strobe_lines([start for _, start, _, ok in slots if ok])
 
     text = TEMPLATE.format(
-        pin="\n".join(lines),
-        stbp=wrap(stbp),
-        stbn=wrap(stbn),
+        pin=pin,
+        stbp=wrap(stbp, 6),
+        stbn=wrap(stbn, 6),
         stop=f"{stop:.4f}n",
         wants=wants,
         count=len(slots),
