@@ -11,11 +11,12 @@ VD vdd 0 {vdd}
 VPD pd 0 0
 IBIAS vddh ibias 100u
 
-* DUT pin: 24 PRBS bits of 0 to 3.0 V, 0.5 ns 10-90 % edges, after two settling bits
+* DUT pin: held at the threshold for 5 ns, where the branch currents are read, then 24 PRBS bits
+* of 0 to 3.0 V with 0.5 ns 10-90 % edges after two settling bits
 VSIG sig 0 PWL(
-+ 0n 0 5n 0 5.625n 3 10n 3 10.625n 0 12.5n 0 13.125n 3 22.5n 3 23.125n 0 25n 0 25.625n 3 30n 3 30.625n
-+ 0 37.5n 0 38.125n 3 42.5n 3 43.125n 0 45n 0 45.625n 3 47.5n 3 48.125n 0 52.5n 0 53.125n 3 55n 3
-+ 55.625n 0 57.5n 0 58.125n 3 67n 3 )
++ 0n 1.5 5n 1.5 5.3125n 0 10n 0 10.625n 3 15n 3 15.625n 0 17.5n 0 18.125n 3 27.5n 3 28.125n 0 30n 0
++ 30.625n 3 35n 3 35.625n 0 42.5n 0 43.125n 3 47.5n 3 48.125n 0 50n 0 50.625n 3 52.5n 3 53.125n 0
++ 57.5n 0 58.125n 3 60n 3 60.625n 0 62.5n 0 63.125n 3 72n 3 )
 RSIG sig vin 50
 VREFS refs 0 1.5
 RREF refs vref 1k
@@ -32,20 +33,39 @@ CQN qn 0 20f
 
 .save v(qp) v(qn) v(vddh) v(vdd) i(vh) i(vd)
 .save @m.xdut.xfin1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfin2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfin3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfin4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfin5.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xfref1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfref2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfref3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xfref4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xcore.xpre.xmt1.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xcore.xpre.xmt2.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xcore.xpre.xmt3.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xcore.xpre.xmt4.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xcore.xpre.xmba.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xcore.xpre.xmbb.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xcore.xpre.xmia.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xcore.xpre.xmib.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xcore.xpre.xmnt.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xbias.xmdf.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xmaster.xtail.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xslave.xtail.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xmlf.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xbias.xmlt.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xbias.xmpv.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xbias.xmls.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
-tran 2p 67n 0 20p
+tran 2p 72n 0 20p
 
 * whole cycles from the first counted bit
 let psupply = -(v(vddh) * i(vh) + v(vdd) * i(vd))
-meas tran pavg avg psupply from=5n to=65n
-meas tran ivh avg i(vh) from=5n to=65n
-meas tran ivd avg i(vd) from=5n to=65n
+meas tran pavg avg psupply from=10n to=70n
+meas tran ivh avg i(vh) from=10n to=70n
+meas tran ivd avg i(vd) from=10n to=70n
 let power_mw = 1000 * pavg
 echo "power_mw = $&power_mw"
 let ivddh_ma = -1000 * ivh
@@ -53,25 +73,53 @@ let ivdd_ma = -1000 * ivd
 echo "ivddh_ma = $&ivddh_ma"
 echo "ivdd_ma = $&ivdd_ma"
 
-* branch currents
-meas tran ifin avg @m.xdut.xfin1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
-meas tran ifref avg @m.xdut.xfref1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
-meas tran itail avg @m.xdut.xcore.xpre.xmt1.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
-meas tran ishift avg @m.xdut.xcore.xpre.xmia.msky130_fd_pr__pfet_01v8[id] from=5n to=65n
-meas tran istage avg @m.xdut.xcore.xpre.xmnt.msky130_fd_pr__nfet_01v8[id] from=5n to=65n
-meas tran idiode avg @m.xdut.xbias.xmdf.msky130_fd_pr__pfet_g5v0d10v5[id] from=5n to=65n
-let i_follower_in_ma = 5000 * abs(ifin)
-let i_follower_ref_ma = 4000 * abs(ifref)
-let i_tail_ma = 4000 * abs(itail)
-let i_shifter_ma = 1000 * abs(ishift)
-let i_stage_ma = 1000 * abs(istage)
-let i_bias_line_ua = 1e6 * abs(idiode)
-echo "i_follower_in_ma = $&i_follower_in_ma"
-echo "i_follower_ref_ma = $&i_follower_ref_ma"
-echo "i_tail_ma = $&i_tail_ma"
-echo "i_shifter_ma = $&i_shifter_ma"
-echo "i_stage_ma = $&i_stage_ma"
-echo "i_bias_line_ua = $&i_bias_line_ua"
+* branch currents at balance, over the last strobe period before the pattern
+* Each "branch" line gives the current and its design value in uA; the post step takes the errors.
+let follower_in = 1e6 * abs(@m.xdut.xfin1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin5.xmc.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran i_follower_in_ua avg follower_in from=2.5n to=5n
+echo "branch follower_in $&i_follower_in_ua 2250"
+let follower_ref = 1e6 * abs(@m.xdut.xfref1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran i_follower_ref_ua avg follower_ref from=2.5n to=5n
+echo "branch follower_ref $&i_follower_ref_ua 1800"
+let tail = 1e6 * abs(@m.xdut.xcore.xpre.xmt1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcore.xpre.xmt2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcore.xpre.xmt3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcore.xpre.xmt4.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran i_tail_ua avg tail from=2.5n to=5n
+echo "branch tail $&i_tail_ua 800"
+let bleed_a = 1e6 * abs(@m.xdut.xcore.xpre.xmba.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran i_bleed_a_ua avg bleed_a from=2.5n to=5n
+echo "branch bleed_a $&i_bleed_a_ua 50"
+let bleed_b = 1e6 * abs(@m.xdut.xcore.xpre.xmbb.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran i_bleed_b_ua avg bleed_b from=2.5n to=5n
+echo "branch bleed_b $&i_bleed_b_ua 50"
+let shifter_a = 1e6 * abs(@m.xdut.xcore.xpre.xmia.msky130_fd_pr__pfet_01v8[id])
+meas tran i_shifter_a_ua avg shifter_a from=2.5n to=5n
+echo "branch shifter_a $&i_shifter_a_ua 250"
+let shifter_b = 1e6 * abs(@m.xdut.xcore.xpre.xmib.msky130_fd_pr__pfet_01v8[id])
+meas tran i_shifter_b_ua avg shifter_b from=2.5n to=5n
+echo "branch shifter_b $&i_shifter_b_ua 250"
+let stage_tail = 1e6 * abs(@m.xdut.xcore.xpre.xmnt.msky130_fd_pr__nfet_01v8[id])
+meas tran i_stage_tail_ua avg stage_tail from=2.5n to=5n
+echo "branch stage_tail $&i_stage_tail_ua 500"
+let master_tail = 1e6 * abs(@m.xdut.xmaster.xtail.msky130_fd_pr__nfet_01v8[id])
+meas tran i_master_tail_ua avg master_tail from=2.5n to=5n
+echo "branch master_tail $&i_master_tail_ua 500"
+let slave_tail = 1e6 * abs(@m.xdut.xslave.xtail.msky130_fd_pr__nfet_01v8[id])
+meas tran i_slave_tail_ua avg slave_tail from=2.5n to=5n
+echo "branch slave_tail $&i_slave_tail_ua 500"
+let leg_vbpf = 1e6 * abs(@m.xdut.xbias.xmlf.msky130_fd_pr__nfet_g5v0d10v5[id])
+meas tran i_leg_vbpf_ua avg leg_vbpf from=2.5n to=5n
+echo "branch leg_vbpf $&i_leg_vbpf_ua 25"
+let leg_vbpt = 1e6 * abs(@m.xdut.xbias.xmlt.msky130_fd_pr__nfet_g5v0d10v5[id])
+meas tran i_leg_vbpt_ua avg leg_vbpt from=2.5n to=5n
+echo "branch leg_vbpt $&i_leg_vbpt_ua 25"
+let leg_vbn = 1e6 * abs(@m.xdut.xbias.xmpv.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran i_leg_vbn_ua avg leg_vbn from=2.5n to=5n
+echo "branch leg_vbn $&i_leg_vbn_ua 25"
+let leg_vbps = 1e6 * abs(@m.xdut.xbias.xmls.msky130_fd_pr__nfet_01v8[id])
+meas tran i_leg_vbps_ua avg leg_vbps from=2.5n to=5n
+echo "branch leg_vbps $&i_leg_vbps_ua 25"
+let leg_pa_replica = 1e6 * abs(@m.xdut.xbias.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran i_leg_pa_replica_ua avg leg_pa_replica from=2.5n to=5n
+echo "branch leg_pa_replica $&i_leg_pa_replica_ua 12.5"
 
 * decisions: 1 ns after each rising stbp, and again just before the next one
 compose bits values 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1
@@ -81,7 +129,7 @@ let errors = 0
 let weakest = 10
 let k = 0
 while k < nbits
-  let tedge = 5n + k * 2.5n + 1.5625n
+  let tedge = 10n + k * 2.5n + 1.5625n
   let ta = tedge + 1n
   let tb = tedge + 2.4n
   meas tran da find dq at=$&ta

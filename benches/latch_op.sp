@@ -7,8 +7,8 @@ strobe_latch operating point in track
 
 * supply and bias
 vsup vdd 0 {vdd}
-ibias vdd vbn 100u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ibias vdd vbn 25u
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * strobes through 50 ohm, hold for 1 ns and then track
 vclk clks 0 pulse({stb_high} {stb_low} 1n 100p 100p 100n 200n)

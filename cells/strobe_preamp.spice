@@ -53,7 +53,8 @@ XMIB sb vbps vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=37.7 p
 * W*L = 18 um^2 a device, 0.8 mV of Vt mismatch
 XMNA outp sa cn vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=12 ad=17.4 as=18.9 pd=70 ps=76
 XMNB outn sb cn vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=12 ad=17.4 as=18.9 pd=70 ps=76
-XMNT cn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* stage tail, 20 units of the w=4 l=2 vbn diode (500 uA)
+XMNT cn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=20 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XRDA1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=13.0
 XRDA2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=13.0
 XRDB1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=13.0
