@@ -5,21 +5,24 @@
 * input attenuator, 0.9 kohm at the tap
 XDIVI sin ain vss strobe_divider w=5.73 l=25.2
 
-* reference attenuator, 1.25 times the input one's resistance (1.1 kohm at the tap), to match the
-* reference follower's four units against the input's five. aref must be nearly as stiff as ain,
-* because the pair's gate charge kicks it on every large edge and a held aref keeps that step.
-XDIVR sref aref vss strobe_divider w=5.73 l=31.8
+* reference attenuator: two dividers in parallel at twice the length, 1.25 times the input one's
+* resistance (1.1 kohm at the tap) in four times its area. The tap's resistance matches the reference
+* follower's four units against the input's five. aref must be nearly as stiff as ain, because the
+* pair's gate charge kicks it on every large edge and a held aref keeps that step.
+XDIVR1 sref aref vss strobe_divider w=5.73 l=63.6
+XDIVR2 sref aref vss strobe_divider w=5.73 l=63.6
 
-* feed-forward across each attenuator: with the bootstrapped poly it makes the attenuator nearly flat in
-* frequency, which takes RC at ain from 230 ps to under 60 ps at ss_hot. The input side carries the pair's
-* input capacitance and gets 98 fF; the reference side, whose tap sees mostly kicks, 50 fF.
-XCFI ain sin sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCFR aref sref sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* compensation, in 5 x 5 um MIM units (54 fF each), top plate on the tap so the bottom plate's
+* parasitic sits on the stiff follower output or on vss. Feed-forward from the attenuator's top
+* node with the bootstrapped poly makes it nearly flat in frequency; the unit from tap to vss sets
+* the capacitive ratio near the resistive one. Separate units, drawn as one common-centroid array.
+XCTI1 ain sin sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCTI2 ain sin sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCBI1 ain vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCTR1 aref sref sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCTR2 aref sref sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCBR1 aref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 XPRE ain aref outp outn vbpt vbps vbn vddh vdd vss strobe_preamp
-
-* wire load
-CWAIN ain vss 6f
-CWAREF aref vss 6f
 
 .ends strobe_core

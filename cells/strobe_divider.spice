@@ -2,9 +2,10 @@
 * Five equal units, two above the tap and three below, so the ratio is set by count. Each unit is two
 * parallel strips, and every strip is its own instance so each draws its own mismatch.
 * Input divider: l = 25.2 gives 1.5 kohm a strip, 750 ohm a unit, 3.75 kohm in all (0.9 kohm Thevenin).
-* Reference divider: l = 31.8 gives 1.25 times that.
+* Reference divider: two in parallel at l = 63.6 give 1.25 times that.
 * The strips sit in an n-well driven by the top node, so their poly capacitance is bootstrapped
-* instead of loading the tap; the well's own capacitance then lands on the follower's output.
+* instead of loading the tap; the well's own capacitance then lands on the follower's output, and it
+* comes from extraction.
 
 .subckt strobe_divider top tap vss w=5.73 l=25.2
 
@@ -21,14 +22,5 @@ XRB2A n2 n3 top sky130_fd_pr__res_high_po w={w} l={l}
 XRB2B n2 n3 top sky130_fd_pr__res_high_po w={w} l={l}
 XRB3A n3 vss top sky130_fd_pr__res_high_po w={w} l={l}
 XRB3B n3 vss top sky130_fd_pr__res_high_po w={w} l={l}
-
-* n-well under the strips, ten strips side by side
-XDWD vss top sky130_fd_pr__model__parasitic__diode_pd2nw area={10*(w+0.6)*(l+2)} perim={2*(10*(w+0.6)+l+2)}
-
-* wire load
-CWT tap vss 4f
-CWN1 n1 vss 2f
-CWN2 n2 vss 2f
-CWN3 n3 vss 2f
 
 .ends strobe_divider

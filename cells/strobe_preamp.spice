@@ -43,8 +43,6 @@ XRLB2 pb vss vss sky130_fd_pr__res_high_po w=2.85 l=18.0
 * is near 1 V at l=0.3 and longer; W*L = 9 um^2 each, 2 mV of Vt mismatch
 XMSA vss pa sa sa sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=18.9 pd=70 ps=76
 XMSB vss pb sb sb sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=18.9 pd=70 ps=76
-XDWSA vss sa sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32
-XDWSB vss sb sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32
 * shifter sources, 10 times the bias diode, 0.2 V of Vdsat
 XMIA sa vbps vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=37.7 pd=140 ps=152
 XMIB sb vbps vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=37.7 pd=140 ps=152
@@ -58,15 +56,5 @@ XRDA1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=13.0
 XRDA2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=13.0
 XRDB1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=13.0
 XRDB2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=13.0
-
-* wire load
-CWCS cs vss 10f
-CWPA pa vss 4f
-CWPB pb vss 4f
-CWSA sa vss 4f
-CWSB sb vss 4f
-CWCN cn vss 3f
-CWOP outp vss 6f
-CWON outn vss 6f
 
 .ends strobe_preamp
