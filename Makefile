@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/strobe.toml
 
-.PHONY: all test dispersion signoff record decks review-runs core-ramps bias-kick latch-corners pending clean
+.PHONY: all test dispersion signoff record decks review-runs core-ramps bias-kick latch-corners pending clean layout signoff-core
 
 all: decks
 
@@ -31,6 +31,18 @@ record: decks
 
 pending:
 	@cat signoff/pending
+
+# the drawn core; Magic keeps going after a script error, so the GDS is removed first and must reappear
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/strobe_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_core.tcl < /dev/null > build/gds/strobe_core.log 2>&1
+	@test -s build/gds/strobe_core.gds || { grep -i error build/gds/strobe_core.log; exit 1; }
+
+signoff-core: layout
+	signoff run signoff/core.toml -j 2
 
 # runs outside CI; each writes its log under doc/runs/
 review-runs: core-ramps bias-kick latch-corners

@@ -1,0 +1,602 @@
+# strobe_core layout, drawn from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/strobe_core.tcl
+
+# sizes, as in the schematic (generator w is one finger's width)
+set div_w 5.73
+set div_input_l 25.2
+set div_ref_l 63.6
+set mim_w 5
+set mim_l 5
+set pair_w 32.5
+set pair_l 0.5
+set pair_nf 2
+set tail_w 20
+set tail_l 1
+set tail_nf 2
+set bleed_w 5
+set bleed_l 1
+set casc_w 65
+set casc_l 0.5
+set casc_nf 4
+set pload_w 2.85
+set pload_l 18.0
+set shift_w 60
+set shift_l 0.15
+set shift_nf 12
+set source_w 120
+set source_l 0.5
+set source_nf 12
+set stage_w 60
+set stage_l 0.3
+set stage_nf 12
+set ntail_w 4
+set ntail_l 1
+set ntail_count 5
+set oload_w 2.85
+set oload_l 13.0
+
+# MIM array, rows from the bottom: T top-plate net, B bottom-plate net, dummies all on vss
+set mim_rows {
+    {{vss vss} {vss vss} {vss vss} {vss vss} {vss vss}}
+    {{vss vss} {ain sin} {aref sref} {ain vss} {vss vss}}
+    {{vss vss} {aref vss} {aref sref} {ain sin} {vss vss}}
+    {{vss vss} {vss vss} {vss vss} {vss vss} {vss vss}}
+}
+
+# channel trunks, left to right
+set trunk_nets {sin ain aref sref vbpt cs dpa dpb pa pb vddh sa sb vbps vdd cn outp outn vbn vss}
+set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss}
+
+# spacing
+set trunk_width 0.8
+set trunk_pitch 1.6
+set block_gap 4.0
+set channel_gap 3.0
+set track_height 0.6
+set track_pitch 1.2
+
+set output build/gds/strobe_core.gds
+
+# --------------------------------------------------------------------------
+# helpers
+
+proc grid {value} { return [expr {int(round($value * 200.0))}] }
+proc um {value} { return [expr {$value / 200.0}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+# contact of the given type centred on x y, with both metals around it
+array set via_size {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+array set via_metals {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
+array set via_margin {mcon {0.06 0.06} via1 {0.06 0.06} via2 {0.31 0.03} via3 {0.24 0.01} via4 {0.32 0.32}}
+proc via {type x y {width 0} {height 0} {margin {}}} {
+    global via_size via_metals via_margin
+    set hw [expr {max($width, $via_size($type)) / 2.0}]
+    set hh [expr {max($height, $via_size($type)) / 2.0}]
+    if {$margin eq {}} {set margin $via_margin($type)}
+    lassign $margin mx my
+    if {$my eq {}} {set my $mx}
+    foreach layer $via_metals($type) {
+        rect $layer [expr {$x - $hw - $mx}] [expr {$y - $hh - $my}] [expr {$x + $hw + $mx}] [expr {$y + $hh + $my}]
+    }
+    rect $type [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+# stack of vias from one metal to another at x y
+set metal_order {m1 m2 m3 m4 m5}
+array set via_between {m1 via1 m2 via2 m3 via3 m4 via4}
+proc stack {from to x y} {
+    global metal_order via_between
+    set a [lsearch $metal_order $from]
+    set b [lsearch $metal_order $to]
+    if {$a > $b} {lassign [list $b $a] a b}
+    for {set k $a} {$k < $b} {incr k} {
+        via $via_between([lindex $metal_order $k]) $x $y
+    }
+}
+
+# the generator's contacts are recorded as it draws them
+rename sky130::draw_contact sky130::draw_contact_kit
+proc sky130::draw_contact {w h s o x atype ctype mtype {orient vert}} {
+    set extent [sky130::draw_contact_kit $w $h $s $o $x $atype $ctype $mtype $orient]
+    # the generators size a device first with every layer locked; skip that pass
+    if {[llength [tech lock]] < 60} {
+        lassign [box values] x0 y0 x1 y1
+        lappend ::drawn_contacts [list $ctype [um [expr {($x0 + $x1) / 2.0}]] [um [expr {($y0 + $y1) / 2.0}]] {*}$extent]
+    }
+    return $extent
+}
+
+# one generated cell: its name, bounding box and contacts (um, cell coordinates)
+array set made {}
+proc device {type args} {
+    global made
+    set key [list $type {*}$args]
+    if {[info exists made($key)]} {return $made($key)}
+    set ::drawn_contacts {}
+    set parameters [dict merge [sky130::${type}_defaults] $args]
+    set cell [magic::gencell_makecell sky130::$type {*}$parameters]
+    set contacts [lsort -unique $::drawn_contacts]
+    load $cell
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    load strobe_core
+    set made($key) [dict create cell $cell bbox [list [um $x0] [um $y0] [um $x1] [um $y1]] contacts $contacts]
+    return $made($key)
+}
+
+# place a generated cell with its origin at x y, mirrored left to right if flip
+proc place {dev name x y {flip 0}} {
+    set cell [dict get $dev cell]
+    box values 0 0 0 0
+    if {$flip eq "v"} {
+        getcell $cell v child 0 0 parent [grid $x] [grid $y]
+    } elseif {$flip} {
+        getcell $cell h child 0 0 parent [grid $x] [grid $y]
+    } else {
+        getcell $cell child 0 0 parent [grid $x] [grid $y]
+    }
+    identify $name
+    set sx [expr {$flip eq "v" || !$flip ? 1 : -1}]
+    set sy [expr {$flip eq "v" ? -1 : 1}]
+    lassign [dict get $dev bbox] x0 y0 x1 y1
+    set bx [lsort -real [list [expr {$x + $sx * $x0}] [expr {$x + $sx * $x1}]]]
+    set by [lsort -real [list [expr {$y + $sy * $y0}] [expr {$y + $sy * $y1}]]]
+    set placed [dict create name $name bbox [list [lindex $bx 0] [lindex $by 0] [lindex $bx 1] [lindex $by 1]]]
+    set contacts {}
+    foreach c [dict get $dev contacts] {
+        lassign $c type cx cy ex0 ey0 ex1 ey1
+        set ex [lsort -real [list [expr {$x + $sx * $ex0}] [expr {$x + $sx * $ex1}]]]
+        set ey [lsort -real [list [expr {$y + $sy * $ey0}] [expr {$y + $sy * $ey1}]]]
+        lappend contacts [list $type [expr {$x + $sx * $cx}] [expr {$y + $sy * $cy}] \
+            [lindex $ex 0] [lindex $ey 0] [lindex $ex 1] [lindex $ey 1]]
+    }
+    dict set placed contacts $contacts
+    return $placed
+}
+
+proc contacts_of {placed types} {
+    set found {}
+    foreach c [dict get $placed contacts] {
+        if {[lsearch $types [lindex $c 0]] >= 0} {lappend found $c}
+    }
+    return $found
+}
+
+# straps to the channel: every pin ends on a trunk of its net
+set pins {}
+proc pin {net layer x y height} {
+    global pins
+    lappend pins [list $net $layer $x $y $height]
+}
+
+# a horizontal strap from x y on layer to the trunk of net, on layer 'over' if given
+proc strap {net layer x y height {over {}}} {
+    global channel_x
+    if {$over eq {} || $over eq $layer} {
+        rect $layer $x [expr {$y - $height / 2.0}] $channel_x [expr {$y + $height / 2.0}]
+        pin $net $layer $channel_x $y $height
+    } else {
+        stack $layer $over $x $y
+        rect $over $x [expr {$y - 0.15}] $channel_x [expr {$y + 0.15}]
+        pin $net $over $channel_x $y 0.3
+    }
+}
+
+# --------------------------------------------------------------------------
+# resistor array: strips side by side in one generator call, each {north south} nets,
+# m2 tracks above and below, m1 stubs from the strip ends
+
+set local_nets {}
+proc res_array {type w l strips body nguard x_right y_top over} {
+    global track_height track_pitch channel_x local_nets
+    set count [llength $strips]
+    set dev [device $type w $w l $l nx $count n_guard $nguard guard 1 vias 1]
+    lassign [dict get $dev bbox] bx0 by0 bx1 by1
+    set x [expr {$x_right - $bx1}]
+
+    # room for the north tracks above the ring
+    set north_nets {}
+    set south_nets {}
+    foreach s $strips {
+        if {[lsearch $north_nets [lindex $s 0]] < 0} {lappend north_nets [lindex $s 0]}
+        if {[lsearch $south_nets [lindex $s 1]] < 0} {lappend south_nets [lindex $s 1]}
+    }
+    set north_room [expr {0.6 + [llength $north_nets] * $track_pitch}]
+    set south_room [expr {0.6 + [llength $south_nets] * $track_pitch}]
+    set y [expr {$y_top - $north_room - $by1}]
+    set placed [place $dev [lindex $type 0]_[incr ::instance_count] $x $y]
+
+    set ends [lsort -real -index 1 [contacts_of $placed {xpc}]]
+    set tap_type [expr {$nguard ? "nsc" : "psc"}]
+    set ring [contacts_of $placed $tap_type]
+    set ring_north [lindex [lsort -real -index 2 $ring] end 2]
+    set ring_south [lindex [lsort -real -index 2 $ring] 0 2]
+
+    foreach side {north south} sign {1 -1} nets [list $north_nets $south_nets] ring_y [list $ring_north $ring_south] {
+        set index 0
+        array unset track_y
+        array unset track_x
+        foreach net $nets {
+            set track_y($net) [expr {$ring_y + $sign * (0.9 + $index * $track_pitch)}]
+            incr index
+        }
+        foreach end $ends {
+            lassign $end type cx cy ex0 ey0 ex1 ey1
+            if {$sign * ($cy - $y) < 0} continue
+            set strip_index [lsearch -exact [lsort -real [lmap e $ends {lindex $e 1}]] $cx]
+            set net [lindex [lindex $strips [expr {$strip_index / 2}]] [expr {$sign > 0 ? 0 : 1}]]
+            set stub [expr {min(2.0, ($ex1 - $ex0) / 2.0)}]
+            set ty $track_y($net)
+            rect m1 [expr {$cx - $stub / 2.0}] $cy [expr {$cx + $stub / 2.0}] [expr {$ty + $sign * $track_height / 2.0}]
+            via via1 $cx $ty [expr {$stub - 0.12}] [expr {$track_height - 0.12}]
+            lappend track_x($net) [expr {$cx - $stub / 2.0}] [expr {$cx + $stub / 2.0}]
+            # ties the ring to its body net where a body stub crosses it
+            if {$net eq $body} {
+                via mcon $cx $ring_y [expr {$stub - 0.12}] 0
+            }
+        }
+        foreach net $nets {
+            set xs [lsort -real $track_x($net)]
+            set ty $track_y($net)
+            if {[lsearch $local_nets $net] >= 0} {
+                rect m2 [lindex $xs 0] [expr {$ty - $track_height / 2.0}] [lindex $xs end] [expr {$ty + $track_height / 2.0}]
+            } else {
+                rect m2 [lindex $xs 0] [expr {$ty - $track_height / 2.0}] [lindex $xs end] [expr {$ty + $track_height / 2.0}]
+                strap $net m2 [lindex $xs end] $ty $track_height $over
+            }
+        }
+    }
+    return [expr {$y + $by0 - $south_room}]
+}
+
+# --------------------------------------------------------------------------
+# MOS row: devices side by side, one m2 rail per source/drain net across the row,
+# gate lines on m2 over the poly contact rows, body line on m2 over the ring's north side.
+# Each device: {name dev x flip even_net odd_net gate_net body_net}
+
+proc mos_row {devices right_edge over} {
+    global track_height
+    set rails {}
+    set placed_list {}
+    set y_low 1e9
+    set y_high -1e9
+    foreach d $devices {
+        lassign $d name dev x y flip even odd gate body gate_rows
+        if {$gate_rows eq {}} {set gate_rows {1 -1}}
+        set placed [place $dev $name $x $y $flip]
+        lappend placed_list [list $placed $even $odd $gate $body $gate_rows]
+        set diff [contacts_of $placed {pdc ndc mvpdc mvndc}]
+        set lo [lindex [lsort -real -index 4 $diff] 0 4]
+        set hi [lindex [lsort -real -index 6 $diff] end 6]
+        if {$y_low == 1e9 || $lo > $y_low} {set y_low $lo}
+        if {$y_high == -1e9 || $hi < $y_high} {set y_high $hi}
+        foreach net [list $even $odd] {
+            if {[lsearch $rails $net] < 0} {lappend rails $net}
+        }
+    }
+
+    # rails share the narrowest device's contact height
+    set count [llength $rails]
+    set span [expr {$y_high - $y_low - 0.4}]
+    set pitch [expr {$span / $count}]
+    set height [expr {min(2.0, max(0.4, $pitch - 0.4))}]
+    array set rail_y {}
+    set index 0
+    foreach net $rails {
+        set rail_y($net) [expr {$y_high - 0.2 - ($index + 0.5) * $pitch}]
+        incr index
+    }
+    array set rail_x0 {}
+
+    set gate_lines {}
+    foreach entry $placed_list {
+        lassign $entry placed even odd gate body gate_rows
+        set diff [contacts_of $placed {pdc ndc mvpdc mvndc}]
+        set columns [lsort -real -unique [lmap c $diff {lindex $c 1}]]
+        set index 0
+        foreach cx $columns {
+            set net [expr {$index % 2 == 0 ? $even : $odd}]
+            via via1 $cx $rail_y($net) 0 $height 0.03
+            if {![info exists rail_x0($net)] || $cx < $rail_x0($net)} {set rail_x0($net) [expr {$cx - 0.2}]}
+            incr index
+        }
+
+        # gate bars over each row of poly contacts
+        set gates [contacts_of $placed {pc}]
+        foreach row $gate_rows {
+            set row_contacts {}
+            foreach g $gates {
+                if {$row * ([lindex $g 2] - [lindex [dict get $placed bbox] 1] - ([lindex [dict get $placed bbox] 3] - [lindex [dict get $placed bbox] 1]) / 2.0) > 0} {
+                    lappend row_contacts $g
+                }
+            }
+            if {$row_contacts eq {}} continue
+            set gx0 [lindex [lsort -real -index 3 $row_contacts] 0 3]
+            set gx1 [lindex [lsort -real -index 5 $row_contacts] end 5]
+            set gy [lindex $row_contacts 0 2]
+            # The bar is only as tall as the generator's pad metal, to keep clear of the
+            # source and drain strips; its via sits out on the guard ring, where there is room.
+            set ring_east [lindex [lsort -real -index 1 [contacts_of $placed {nsc psc mvnsc mvpsc}]] end 1]
+            rect m1 $gx0 [expr {$gy - 0.115}] $ring_east [expr {$gy + 0.115}]
+            via via1 $ring_east $gy 0 0 {0.03 0.06}
+            lappend gate_lines [list $gate $gy $ring_east]
+        }
+
+        # body ring tied on its north side
+        set ring [contacts_of $placed {nsc psc mvnsc mvpsc}]
+        set north [lindex [lsort -real -index 2 $ring] end]
+        set ny [lindex $north 2]
+        lassign [dict get $placed bbox] px0 py0 px1 py1
+        set bx [expr {($px0 + $px1) / 2.0}]
+        via mcon $bx $ny 1.0 0
+        via via1 $bx $ny 1.0 0 0
+        lappend gate_lines [list $body $ny $bx]
+    }
+
+    # gate and body lines run from their leftmost tie to the right end
+    array set line_x0 {}
+    array set line_net {}
+    foreach g $gate_lines {
+        lassign $g net gy gx
+        set key [format %.3f $gy]
+        if {![info exists line_x0($key)] || $gx < $line_x0($key)} {set line_x0($key) [expr {$gx - 0.6}]}
+        if {[info exists line_net($key)] && $line_net($key) ne $net} {
+            error "two nets on one gate line at $gy: $line_net($key) $net"
+        }
+        set line_net($key) $net
+    }
+    set lines {}
+    foreach key [array names line_x0] {
+        lappend lines [list $line_net($key) $key 0.3 $line_x0($key)]
+    }
+    foreach net $rails {
+        lappend lines [list $net $rail_y($net) $height $rail_x0($net)]
+    }
+
+    # Lines that change layer do it one after another in x, leftwards from the right edge, so that
+    # no m3 or m4 pad sits beside another at the gate-to-ring pitch.
+    set step [expr {$over eq {} ? 0.0 : 1.0}]
+    set index 0
+    foreach line [lsort -real -index 1 $lines] {
+        lassign $line net y h x0
+        set x1 [expr {$right_edge - $index * $step}]
+        rect m2 $x0 [expr {$y - $h / 2.0}] $x1 [expr {$y + $h / 2.0}]
+        strap $net m2 $x1 $y $h $over
+        incr index
+    }
+}
+
+# --------------------------------------------------------------------------
+# drawing
+
+cellname create strobe_core
+load strobe_core
+set instance_count 0
+set channel_x 0.0
+set x_right [expr {-$channel_gap}]
+set y_top 0.0
+
+# input attenuator: units T1 T2 B1 B2 B3 of two strips, mirrored about the centre, dummies at the ends
+proc divider_strips {prefix top tap} {
+    set pattern [list [list $top ${prefix}n1] [list $tap ${prefix}n1] [list $tap ${prefix}n2] [list ${prefix}n3 ${prefix}n2] [list ${prefix}n3 vss]]
+    return $pattern
+}
+set input_units [divider_strips di_ sin ain]
+set dummy_in {sin sin}
+set strips [concat [list $dummy_in] $input_units [lreverse $input_units] [list $dummy_in]]
+lappend local_nets di_n1 di_n2 di_n3
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips sin 1 $x_right $y_top {}]
+set y_top [expr {$y_top - $block_gap}]
+
+# reference attenuator: two dividers, their strips interleaved unit by unit
+set ref1 [divider_strips dr1_ sref aref]
+set ref2 [divider_strips dr2_ sref aref]
+set half {}
+foreach a $ref1 b $ref2 {lappend half $a $b}
+set dummy_ref {sref sref}
+set strips [concat [list $dummy_ref] $half [lreverse $half] [list $dummy_ref]]
+lappend local_nets dr1_n1 dr1_n2 dr1_n3 dr2_n1 dr2_n2 dr2_n3
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips sref 1 $x_right $y_top {}]
+set y_top [expr {$y_top - $block_gap}]
+
+# MIM array: top-plate tracks (m3) above each row, bottom-plate tracks (m2) below
+set mim [device sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l]
+lassign [dict get $mim bbox] mx0 my0 mx1 my1
+set bottom_contact [lindex [dict get $mim contacts] 0]
+set mim_top_x [expr {($mx0 + [lindex $bottom_contact 3]) / 2.0}]
+set top_nets {ain aref vss}
+set bottom_nets {sin sref vss}
+set columns [llength [lindex $mim_rows 0]]
+set mim_pitch_x [expr {$mx1 - $mx0 + 1.6}]
+set band [expr {2.0 + 3 * $track_pitch}]
+set mim_pitch_y [expr {$my1 - $my0 + 2 * $band}]
+set row_count [llength $mim_rows]
+set array_left [expr {$x_right - 6.0 - $columns * $mim_pitch_x}]
+set y_base [expr {$y_top - $row_count * $mim_pitch_y}]
+set row 0
+foreach units $mim_rows {
+    set cy [expr {$y_base + ($row + 0.5) * $mim_pitch_y}]
+    set column 0
+    array unset span
+    foreach unit $units {
+        lassign $unit top_net bottom_net
+        set cx [expr {$array_left + ($column + 0.5) * $mim_pitch_x}]
+        place $mim mim_[incr instance_count] [expr {$cx - ($mx0 + $mx1) / 2.0}] $cy
+        set tx [expr {$cx - ($mx0 + $mx1) / 2.0 + $mim_top_x}]
+        # top plate up to its m3 track
+        set ty [expr {$cy + $my1 + 1.8 + [lsearch $top_nets $top_net] * $track_pitch}]
+        rect m4 [expr {$tx - 0.5}] [expr {$cy}] [expr {$tx + 0.5}] [expr {$ty + 0.3}]
+        via via3 $tx $ty 0.8 0.4
+        # bottom plate down to its m2 track
+        set by [expr {$cy + $my0 - 1.8 - [lsearch $bottom_nets $bottom_net] * $track_pitch}]
+        rect m3 [expr {$tx - 0.5}] [expr {$by - 0.3}] [expr {$tx + 0.5}] [expr {$cy + $my0 + 0.1}]
+        via via2 $tx $by 0.8 0.4
+        lappend span(t$top_net) $tx
+        lappend span(b$bottom_net) $tx
+        incr column
+    }
+    foreach net $top_nets {
+        if {![info exists span(t$net)]} continue
+        set ty [expr {$cy + $my1 + 1.8 + [lsearch $top_nets $net] * $track_pitch}]
+        set x0 [expr {[lindex [lsort -real $span(t$net)] 0] - 0.6}]
+        set xe [expr {$array_left + $columns * $mim_pitch_x + 1.5}]
+        rect m3 $x0 [expr {$ty - 0.3}] $xe [expr {$ty + 0.3}]
+        stack m3 m4 $xe $ty
+        rect m4 $xe [expr {$ty - 0.3}] $channel_x [expr {$ty + 0.3}]
+        pin $net m4 $channel_x $ty 0.6
+    }
+    foreach net $bottom_nets {
+        if {![info exists span(b$net)]} continue
+        set by [expr {$cy + $my0 - 1.8 - [lsearch $bottom_nets $net] * $track_pitch}]
+        set x0 [expr {[lindex [lsort -real $span(b$net)] 0] - 0.6}]
+        rect m2 $x0 [expr {$by - 0.3}] $channel_x [expr {$by + 0.3}]
+        pin $net m2 $channel_x $by 0.6
+    }
+    incr row
+}
+set y_top [expr {$y_base - $block_gap}]
+
+# 5 V devices
+set pair [device sky130_fd_pr__pfet_g5v0d10v5 w [expr {double($pair_w) / $pair_nf}] l $pair_l nf $pair_nf guard 1]
+set casc [device sky130_fd_pr__pfet_g5v0d10v5 w [expr {double($casc_w) / $casc_nf}] l $casc_l nf $casc_nf guard 1]
+set tail [device sky130_fd_pr__pfet_g5v0d10v5 w [expr {double($tail_w) / $tail_nf}] l $tail_l nf $tail_nf guard 1]
+set bleed [device sky130_fd_pr__pfet_g5v0d10v5 w $bleed_w l $bleed_l nf 1 guard 1]
+
+proc width_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$x1 - $x0}] }
+proc height_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$y1 - $y0}] }
+
+# pair, ABBA over BAAB, with the cascodes beside it
+set pair_step [expr {[width_of $pair] + 2.5}]
+set pair_rows {{A B B A} {B A A B}}
+set row_index 0
+foreach pattern $pair_rows {
+    set height [expr {max([height_of $pair], [height_of $casc])}]
+    set cy [expr {$y_top - $height / 2.0}]
+    set devices {}
+    set x [expr {$x_right - 3.0 - 4 * $pair_step + $pair_step / 2.0}]
+    set k 0
+    foreach side $pattern {
+        incr k
+        if {$side eq "A"} {
+            lappend devices [list XMP${side}_$row_index$k $pair $x $cy 0 cs dpa ain vddh 1]
+        } else {
+            lappend devices [list XMP${side}_$row_index$k $pair $x $cy 0 cs dpb aref vddh -1]
+        }
+        set x [expr {$x + $pair_step}]
+    }
+    set pair_left [expr {$x_right - 3.0 - 4 * $pair_step}]
+    mos_row $devices $x_right {}
+    # cascode of the side whose drains this row's outer devices carry
+    set side [lindex $pattern 0]
+    set cx [expr {$pair_left - 8.0 - [width_of $casc] / 2.0}]
+    if {$side eq "A"} {
+        mos_row [list [list XMCA $casc $cx $cy 0 pa dpa vss vddh]] [expr {$pair_left - 1.5}] m4
+    } else {
+        mos_row [list [list XMCB $casc $cx $cy 0 pb dpb vss vddh]] [expr {$pair_left - 1.5}] m4
+    }
+    set y_top [expr {$y_top - $height - 2.5}]
+    incr row_index
+}
+set y_top [expr {$y_top - $block_gap}]
+
+# tail and bleeds
+set height [height_of $tail]
+set cy [expr {$y_top - $height / 2.0}]
+set step [expr {[width_of $tail] + 2.5}]
+set devices {}
+set x [expr {$x_right - 3.0 - 4 * $step + $step / 2.0}]
+for {set k 1} {$k <= 4} {incr k} {
+    lappend devices [list XMT$k $tail $x $cy 0 vddh cs vbpt vddh]
+    set x [expr {$x + $step}]
+}
+mos_row $devices $x_right {}
+set tail_left [expr {$x_right - 3.0 - 4 * $step}]
+set bx [expr {$tail_left - 9.0 - [width_of $bleed] / 2.0}]
+mos_row [list [list XMBA $bleed [expr {$bx - [width_of $bleed] - 2.5}] $cy 0 vddh dpa vbpt vddh] \
+              [list XMBB $bleed $bx $cy 0 vddh dpb vbpt vddh]] [expr {$tail_left - 1.5}] m4
+set y_top [expr {$y_top - $height - $block_gap - 2.0}]
+
+# 1.8 V devices, each A and B pair mirrored about one axis
+set shift [device sky130_fd_pr__pfet_01v8 w [expr {double($shift_w) / $shift_nf}] l $shift_l nf $shift_nf guard 1]
+set source [device sky130_fd_pr__pfet_01v8 w [expr {double($source_w) / $source_nf}] l $source_l nf $source_nf guard 1]
+set stage [device sky130_fd_pr__nfet_01v8 w [expr {double($stage_w) / $stage_nf}] l $stage_l nf $stage_nf guard 1]
+set ntail [device sky130_fd_pr__nfet_01v8 w $ntail_w l $ntail_l nf $ntail_count guard 1]
+
+set axis [expr {$x_right - 3.0 - [width_of $source] / 2.0}]
+
+# side B below side A, mirrored about the horizontal axis between them
+proc mirrored_pair {dev name_a name_b y nets_a nets_b gap right} {
+    global axis
+    set half [expr {[height_of $dev] / 2.0 + $gap / 2.0}]
+    mos_row [list [list $name_a $dev $axis [expr {$y + $half}] 0 {*}$nets_a]] $right {}
+    mos_row [list [list $name_b $dev $axis [expr {$y - $half}] v {*}$nets_b]] $right {}
+}
+
+foreach {dev name_a name_b nets_a nets_b} [list \
+        $shift XMSA XMSB {sa vss pa sa} {sb vss pb sb} \
+        $source XMIA XMIB {vdd sa vbps vdd} {vdd sb vbps vdd} \
+        $stage XMNA XMNB {cn outp sa vss} {cn outn sb vss}] {
+    set cy [expr {$y_top - [height_of $dev] - 1.5}]
+    mirrored_pair $dev $name_a $name_b $cy $nets_a $nets_b 3.0 $x_right
+    set y_top [expr {$y_top - 2 * [height_of $dev] - 3.0 - 2.5}]
+}
+
+set cy [expr {$y_top - [height_of $ntail] / 2.0}]
+mos_row [list [list XMNT $ntail $axis $cy 0 vss cn vbn vss]] $x_right {}
+set y_top [expr {$y_top - [height_of $ntail] - $block_gap}]
+
+# loads on the substrate, mirrored, dummies at the ends
+set strips {{vss vss} {pa vss} {pb vss} {pb vss} {pa vss} {vss vss}}
+set y_top [res_array sky130_fd_pr__res_high_po_2p85 $pload_w $pload_l $strips vss 0 $x_right $y_top {}]
+set y_top [expr {$y_top - $block_gap}]
+set strips {{vss vss} {vdd outp} {vdd outn} {vdd outn} {vdd outp} {vss vss}}
+set y_top [res_array sky130_fd_pr__res_high_po_2p85 $oload_w $oload_l $strips vss 0 $x_right $y_top {}]
+
+# --------------------------------------------------------------------------
+# channel: one m3 trunk a net, from its lowest pin to its highest
+
+array set trunk_low {}
+array set trunk_high {}
+foreach p $pins {
+    lassign $p net layer x y
+    if {[lsearch $trunk_nets $net] < 0} {error "no trunk for net $net"}
+    if {![info exists trunk_low($net)] || $y < $trunk_low($net)} {set trunk_low($net) $y}
+    if {![info exists trunk_high($net)] || $y > $trunk_high($net)} {set trunk_high($net) $y}
+}
+set index 0
+array set trunk_x {}
+foreach net $trunk_nets {
+    set trunk_x($net) [expr {$channel_x + 1.0 + $index * $trunk_pitch}]
+    incr index
+}
+foreach p $pins {
+    lassign $p net layer x y height
+    set tx $trunk_x($net)
+    # the strap stops at the channel edge; carry it on to its trunk
+    rect $layer $x [expr {$y - $height / 2.0}] [expr {$tx + 0.4}] [expr {$y + $height / 2.0}]
+    stack $layer m3 $tx $y
+}
+foreach net $trunk_nets {
+    if {![info exists trunk_low($net)]} continue
+    set tx $trunk_x($net)
+    set low [expr {$trunk_low($net) - 0.5}]
+    set high [expr {$trunk_high($net) + 0.5}]
+    rect m3 [expr {$tx - $trunk_width / 2.0}] $low [expr {$tx + $trunk_width / 2.0}] $high
+    if {[lsearch $ports $net] >= 0} {
+        box values [grid [expr {$tx - 0.2}]] [grid [expr {$high - 1.0}]] [grid [expr {$tx + 0.2}]] [grid [expr {$high - 0.6}]]
+        label $net n m3
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+select top cell
+puts "strobe_core bbox [box values]"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
