@@ -5,12 +5,11 @@
 * input attenuator, 0.9 kohm at the tap
 XDIVI sin ain vss strobe_divider w=5.73 l=25.2
 
-* reference attenuator: two dividers in parallel at twice the length, 1.25 times the input one's
-* resistance (1.1 kohm at the tap) in four times its area. The tap's resistance matches the reference
-* follower's four units against the input's five. aref must be nearly as stiff as ain, because the
-* pair's gate charge kicks it on every large edge and a held aref keeps that step.
-XDIVR1 sref aref vss strobe_divider w=5.73 l=63.6
-XDIVR2 sref aref vss strobe_divider w=5.73 l=63.6
+* reference attenuator, 1.25 times the input one's resistance (1.1 kohm at the tap), to match the
+* reference follower's four units against the input's five. It carries DC only, but the pair's gate
+* charge kicks aref on every large edge, so its tap must recover as fast as ain: a larger area or a
+* MIM on aref slows that recovery.
+XDIVR sref aref vss strobe_divider w=5.73 l=31.8
 
 * compensation, in 5 x 5 um MIM units (54 fF each), top plate on the tap so the bottom plate's
 * parasitic sits on the stiff follower output or on vss. Feed-forward from the attenuator's top

@@ -4,7 +4,7 @@
 # sizes, as in the schematic (generator w is one finger's width)
 set div_w 5.73
 set div_input_l 25.2
-set div_ref_l 63.6
+set div_ref_l 31.8
 set mim_w 5
 set mim_l 5
 set pair_w 32.5
@@ -394,14 +394,11 @@ lappend local_nets di_n1 di_n2 di_n3
 set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips sin 1 $x_right $y_top {}]
 set y_top [expr {$y_top - $block_gap}]
 
-# reference attenuator: two dividers, their strips interleaved unit by unit
-set ref1 [divider_strips dr1_ sref aref]
-set ref2 [divider_strips dr2_ sref aref]
-set half {}
-foreach a $ref1 b $ref2 {lappend half $a $b}
+# reference attenuator: the same units at 1.25 times the length, mirrored, dummies at the ends
+set ref_units [divider_strips dr_ sref aref]
 set dummy_ref {sref sref}
-set strips [concat [list $dummy_ref] $half [lreverse $half] [list $dummy_ref]]
-lappend local_nets dr1_n1 dr1_n2 dr1_n3 dr2_n1 dr2_n2 dr2_n3
+set strips [concat [list $dummy_ref] $ref_units [lreverse $ref_units] [list $dummy_ref]]
+lappend local_nets dr_n1 dr_n2 dr_n3
 set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips sref 1 $x_right $y_top {}]
 set y_top [expr {$y_top - $block_gap}]
 
