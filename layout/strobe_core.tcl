@@ -35,6 +35,9 @@ set ntail_count 20
 set oload_w 2.85
 set oload_l 13.0
 
+# first metal kept over each source and drain strip, centred; the rest is local interconnect
+set sd_metal 6.0
+
 # MIM array, rows from the bottom: T top-plate net, B bottom-plate net, dummies all on vss
 set mim_rows {
     {{vss vss} {vss vss} {vss vss} {vss vss} {vss vss}}
@@ -43,13 +46,15 @@ set mim_rows {
     {{vss vss} {vss vss} {vss vss} {vss vss} {vss vss}}
 }
 
-# channel trunks, left to right
-set trunk_nets {sin ain aref sref vbpt cs dpa dpb pa pb vddh sa sb vbps vdd cn outp outn vbn vss}
+# channel trunks: fixed tracks first, then the rest in this order
+set fixed_tracks {ain 0 vss 1 aref 2 sref 4 sin 5}
+set trunk_nets {cs dpa dpb pa pb sa sb cn outp outn vbpt vbps vbn vddh vdd}
 set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss}
 
 # spacing
 set trunk_width 0.8
 set trunk_pitch 1.6
+set track_clearance 3.0
 set block_gap 4.0
 set channel_gap 3.0
 set track_height 0.6
@@ -126,7 +131,9 @@ proc device {type args} {
     select top cell
     lassign [box values] x0 y0 x1 y1
     load strobe_core
-    set made($key) [dict create cell $cell bbox [list [um $x0] [um $y0] [um $x1] [um $y1]] contacts $contacts]
+    set metal 1.0
+    if {[dict exists $args viasrc]} {set metal [expr {[dict get $args viasrc] / 100.0}]}
+    set made($key) [dict create cell $cell bbox [list [um $x0] [um $y0] [um $x1] [um $y1]] contacts $contacts metal $metal]
     return $made($key)
 }
 
@@ -274,6 +281,10 @@ proc mos_row {devices right_edge over} {
         set diff [contacts_of $placed {pdc ndc mvpdc mvndc}]
         set lo [lindex [lsort -real -index 4 $diff] 0 4]
         set hi [lindex [lsort -real -index 6 $diff] end 6]
+        set middle [expr {($lo + $hi) / 2.0}]
+        set half [expr {($hi - $lo) / 2.0 * [dict get $dev metal]}]
+        set lo [expr {$middle - $half}]
+        set hi [expr {$middle + $half}]
         if {$y_low == 1e9 || $lo > $y_low} {set y_low $lo}
         if {$y_high == -1e9 || $hi < $y_high} {set y_high $hi}
         foreach net [list $even $odd] {
@@ -285,7 +296,7 @@ proc mos_row {devices right_edge over} {
     set count [llength $rails]
     set span [expr {$y_high - $y_low - 0.4}]
     set pitch [expr {$span / $count}]
-    set height [expr {min(2.0, max(0.4, $pitch - 0.4))}]
+    set height [expr {min(1.0, max(0.4, $pitch - 0.4))}]
     array set rail_y {}
     set index 0
     foreach net $rails {
@@ -459,14 +470,38 @@ foreach units $mim_rows {
 }
 set y_top [expr {$y_base - $block_gap}]
 
+# MOS generator call, with first metal over sources and drains cut to sd_metal
+proc mos {type w l nf} {
+    global sd_metal
+    set cover [expr {min(100, int(100.0 * $sd_metal / $w))}]
+    return [device $type w $w l $l nf $nf guard 1 viasrc $cover viadrn $cover]
+}
+
 # 5 V devices
-set pair [device sky130_fd_pr__pfet_g5v0d10v5 w [expr {double($pair_w) / $pair_nf}] l $pair_l nf $pair_nf guard 1]
-set casc [device sky130_fd_pr__pfet_g5v0d10v5 w [expr {double($casc_w) / $casc_nf}] l $casc_l nf $casc_nf guard 1]
-set tail [device sky130_fd_pr__pfet_g5v0d10v5 w [expr {double($tail_w) / $tail_nf}] l $tail_l nf $tail_nf guard 1]
-set bleed [device sky130_fd_pr__pfet_g5v0d10v5 w $bleed_w l $bleed_l nf 1 guard 1]
+set pair [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($pair_w) / $pair_nf}] $pair_l $pair_nf]
+set casc [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($casc_w) / $casc_nf}] $casc_l $casc_nf]
+set tail [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($tail_w) / $tail_nf}] $tail_l $tail_nf]
+set bleed [mos sky130_fd_pr__pfet_g5v0d10v5 $bleed_w $bleed_l 1]
 
 proc width_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$x1 - $x0}] }
 proc height_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$y1 - $y0}] }
+
+# tail and bleeds
+set height [height_of $tail]
+set cy [expr {$y_top - $height / 2.0}]
+set step [expr {[width_of $tail] + 2.5}]
+set devices {}
+set x [expr {$x_right - 3.0 - 4 * $step + $step / 2.0}]
+for {set k 1} {$k <= 4} {incr k} {
+    lappend devices [list XMT$k $tail $x $cy 0 vddh cs vbpt vddh]
+    set x [expr {$x + $step}]
+}
+mos_row $devices $x_right {}
+set tail_left [expr {$x_right - 3.0 - 4 * $step}]
+set bx [expr {$tail_left - 9.0 - [width_of $bleed] / 2.0}]
+mos_row [list [list XMBA $bleed [expr {$bx - [width_of $bleed] - 2.5}] $cy 0 vddh dpa vbpt vddh] \
+              [list XMBB $bleed $bx $cy 0 vddh dpb vbpt vddh]] [expr {$tail_left - 1.5}] m4
+set y_top [expr {$y_top - $height - $block_gap - 2.0}]
 
 # pair, ABBA over BAAB, with the cascodes beside it
 set pair_step [expr {[width_of $pair] + 2.5}]
@@ -502,37 +537,23 @@ foreach pattern $pair_rows {
 }
 set y_top [expr {$y_top - $block_gap}]
 
-# tail and bleeds
-set height [height_of $tail]
-set cy [expr {$y_top - $height / 2.0}]
-set step [expr {[width_of $tail] + 2.5}]
-set devices {}
-set x [expr {$x_right - 3.0 - 4 * $step + $step / 2.0}]
-for {set k 1} {$k <= 4} {incr k} {
-    lappend devices [list XMT$k $tail $x $cy 0 vddh cs vbpt vddh]
-    set x [expr {$x + $step}]
-}
-mos_row $devices $x_right {}
-set tail_left [expr {$x_right - 3.0 - 4 * $step}]
-set bx [expr {$tail_left - 9.0 - [width_of $bleed] / 2.0}]
-mos_row [list [list XMBA $bleed [expr {$bx - [width_of $bleed] - 2.5}] $cy 0 vddh dpa vbpt vddh] \
-              [list XMBB $bleed $bx $cy 0 vddh dpb vbpt vddh]] [expr {$tail_left - 1.5}] m4
-set y_top [expr {$y_top - $height - $block_gap - 2.0}]
+# cascode loads on the substrate, mirrored, dummies at the ends
+set strips {{vss vss} {pa vss} {pb vss} {pb vss} {pa vss} {vss vss}}
+set y_top [res_array sky130_fd_pr__res_high_po_2p85 $pload_w $pload_l $strips vss 0 $x_right $y_top {}]
+set y_top [expr {$y_top - $block_gap}]
 
 # 1.8 V devices, each A and B pair mirrored about one axis
-set shift [device sky130_fd_pr__pfet_01v8 w [expr {double($shift_w) / $shift_nf}] l $shift_l nf $shift_nf guard 1]
-set source [device sky130_fd_pr__pfet_01v8 w [expr {double($source_w) / $source_nf}] l $source_l nf $source_nf guard 1]
-set stage [device sky130_fd_pr__nfet_01v8 w [expr {double($stage_w) / $stage_nf}] l $stage_l nf $stage_nf guard 1]
-set ntail [device sky130_fd_pr__nfet_01v8 w $ntail_w l $ntail_l nf $ntail_count guard 1]
+set shift [mos sky130_fd_pr__pfet_01v8 [expr {double($shift_w) / $shift_nf}] $shift_l $shift_nf]
+set source [mos sky130_fd_pr__pfet_01v8 [expr {double($source_w) / $source_nf}] $source_l $source_nf]
+set stage [mos sky130_fd_pr__nfet_01v8 [expr {double($stage_w) / $stage_nf}] $stage_l $stage_nf]
+set ntail [mos sky130_fd_pr__nfet_01v8 $ntail_w $ntail_l $ntail_count]
 
-set axis [expr {$x_right - 3.0 - [width_of $source] / 2.0}]
-
-# side B below side A, mirrored about the horizontal axis between them
+# side B below side A, mirrored about the horizontal axis between them, both against the channel
 proc mirrored_pair {dev name_a name_b y nets_a nets_b gap right} {
-    global axis
     set half [expr {[height_of $dev] / 2.0 + $gap / 2.0}]
-    mos_row [list [list $name_a $dev $axis [expr {$y + $half}] 0 {*}$nets_a]] $right {}
-    mos_row [list [list $name_b $dev $axis [expr {$y - $half}] v {*}$nets_b]] $right {}
+    set x [expr {$right - 3.0 - [width_of $dev] / 2.0}]
+    mos_row [list [list $name_a $dev $x [expr {$y + $half}] 0 {*}$nets_a]] $right {}
+    mos_row [list [list $name_b $dev $x [expr {$y - $half}] v {*}$nets_b]] $right {}
 }
 
 foreach {dev name_a name_b nets_a nets_b} [list \
@@ -545,32 +566,50 @@ foreach {dev name_a name_b nets_a nets_b} [list \
 }
 
 set cy [expr {$y_top - [height_of $ntail] / 2.0}]
-mos_row [list [list XMNT $ntail $axis $cy 0 vss cn vbn vss]] $x_right {}
+mos_row [list [list XMNT $ntail [expr {$x_right - 3.0 - [width_of $ntail] / 2.0}] $cy 0 vss cn vbn vss]] $x_right {}
 set y_top [expr {$y_top - [height_of $ntail] - $block_gap}]
 
-# loads on the substrate, mirrored, dummies at the ends
-set strips {{vss vss} {pa vss} {pb vss} {pb vss} {pa vss} {vss vss}}
-set y_top [res_array sky130_fd_pr__res_high_po_2p85 $pload_w $pload_l $strips vss 0 $x_right $y_top {}]
-set y_top [expr {$y_top - $block_gap}]
+# stage loads
 set strips {{vss vss} {vdd outp} {vdd outn} {vdd outn} {vdd outp} {vss vss}}
 set y_top [res_array sky130_fd_pr__res_high_po_2p85 $oload_w $oload_l $strips vss 0 $x_right $y_top {}]
 
 # --------------------------------------------------------------------------
-# channel: one m3 trunk a net, from its lowest pin to its highest
+# channel: one m3 trunk a net, from its lowest pin to its highest. The signal inputs keep their
+# own tracks with a vss trunk between ain and aref; every other net takes the first track, counted
+# from the block, that is free over its span, so a trunk never runs past the rows it serves.
 
+set channel_nets [concat [dict keys $fixed_tracks] $trunk_nets]
 array set trunk_low {}
 array set trunk_high {}
 foreach p $pins {
     lassign $p net layer x y
-    if {[lsearch $trunk_nets $net] < 0} {error "no trunk for net $net"}
+    if {[lsearch $channel_nets $net] < 0} {error "no trunk for net $net"}
     if {![info exists trunk_low($net)] || $y < $trunk_low($net)} {set trunk_low($net) $y}
     if {![info exists trunk_high($net)] || $y > $trunk_high($net)} {set trunk_high($net) $y}
 }
-set index 0
+array set track_spans {}
 array set trunk_x {}
+proc take_track {net track} {
+    global track_spans trunk_low trunk_high trunk_x channel_x trunk_pitch
+    lappend track_spans($track) [list $trunk_low($net) $trunk_high($net)]
+    set trunk_x($net) [expr {$channel_x + 1.0 + $track * $trunk_pitch}]
+}
+foreach {net track} $fixed_tracks {
+    if {[info exists trunk_low($net)]} {take_track $net $track}
+}
 foreach net $trunk_nets {
-    set trunk_x($net) [expr {$channel_x + 1.0 + $index * $trunk_pitch}]
-    incr index
+    if {![info exists trunk_low($net)] || [info exists trunk_x($net)]} continue
+    for {set track 0} {1} {incr track} {
+        set free 1
+        if {[info exists track_spans($track)]} {
+            foreach interval $track_spans($track) {
+                lassign $interval low high
+                if {$trunk_low($net) < $high + $track_clearance && $trunk_high($net) > $low - $track_clearance} {set free 0}
+            }
+        }
+        if {$free} break
+    }
+    take_track $net $track
 }
 foreach p $pins {
     lassign $p net layer x y height
@@ -579,7 +618,7 @@ foreach p $pins {
     rect $layer $x [expr {$y - $height / 2.0}] [expr {$tx + 0.4}] [expr {$y + $height / 2.0}]
     stack $layer m3 $tx $y
 }
-foreach net $trunk_nets {
+foreach net $channel_nets {
     if {![info exists trunk_low($net)]} continue
     set tx $trunk_x($net)
     set low [expr {$trunk_low($net) - 0.5}]
