@@ -36,18 +36,18 @@ set oload_w 2.85
 set oload_l 13.0
 
 # first metal kept over each source and drain strip, centred; the rest is local interconnect
-set sd_metal 6.0
+set sd_metal 3.5
 
-# MIM array, rows from the bottom: T top-plate net, B bottom-plate net, dummies all on vss
-set mim_rows {
-    {{vss vss} {vss vss} {vss vss} {vss vss} {vss vss}}
-    {{vss vss} {ain sin} {aref sref} {ain vss} {vss vss}}
-    {{vss vss} {aref vss} {aref sref} {ain sin} {vss vss}}
-    {{vss vss} {vss vss} {vss vss} {vss vss} {vss vss}}
-}
+# MIM units per role (top plate, bottom plate); a count of 0 leaves the role out
+set mim_ain_sin 2
+set mim_ain_vss 1
+set mim_aref_sref 2
+set mim_aref_vss 1
 
 # channel trunks: fixed tracks first, then the rest in this order
-set fixed_tracks {ain 0 vss 1 aref 2 sref 4 sin 5}
+set fixed_tracks {ain 0 vss 2 aref 4 sref 6 sin 8}
+# nets whose neighbouring tracks stay empty along their trunks
+set quiet_nets {ain aref}
 set trunk_nets {cs dpa dpb pa pb sa sb cn outp outn vbpt vbps vbn vddh vdd}
 set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss}
 
@@ -413,6 +413,43 @@ lappend local_nets dr_n1 dr_n2 dr_n3
 set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips sref 1 $x_right $y_top {}]
 set y_top [expr {$y_top - $block_gap}]
 
+# MIM array, two rows point-symmetric about the centre, so every role with an even count has its
+# centroid there. Odd units are paired across the centre with each other; a ring of vss dummies
+# surrounds the array.
+set roles [list [list ain sin $mim_ain_sin] [list ain vss $mim_ain_vss] \
+    [list aref sref $mim_aref_sref] [list aref vss $mim_aref_vss]]
+set pairs {}
+set singles {}
+set remaining [lmap role $roles {expr {[lindex $role 2] / 2}}]
+while {[tcl::mathfunc::max {*}$remaining] > 0} {
+    foreach role $roles index {0 1 2 3} {
+        if {[lindex $remaining $index] > 0} {
+            lappend pairs [list [lrange $role 0 1] [lrange $role 0 1]]
+            lset remaining $index [expr {[lindex $remaining $index] - 1}]
+        }
+    }
+}
+foreach role $roles {
+    if {[lindex $role 2] % 2} {lappend singles [lrange $role 0 1]}
+}
+set middle [expr {[llength $pairs] / 2}]
+foreach {first second} $singles {
+    if {$second eq {}} {set second {vss vss}}
+    set pairs [linsert $pairs $middle [list $first $second]]
+}
+set mim_rows {}
+set columns [llength $pairs]
+if {$columns > 0} {
+    set dummy_row [lrepeat [expr {$columns + 2}] {vss vss}]
+    set upper [list {vss vss}]
+    set lower [list {vss vss}]
+    foreach pair $pairs {lappend upper [lindex $pair 0]}
+    foreach pair [lreverse $pairs] {lappend lower [lindex $pair 1]}
+    lappend upper {vss vss}
+    lappend lower {vss vss}
+    set mim_rows [list $dummy_row $lower $upper $dummy_row]
+}
+
 # MIM array: top-plate tracks (m3) above each row, bottom-plate tracks (m2) below
 set mim [device sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l]
 lassign [dict get $mim bbox] mx0 my0 mx1 my1
@@ -575,8 +612,9 @@ set y_top [res_array sky130_fd_pr__res_high_po_2p85 $oload_w $oload_l $strips vs
 
 # --------------------------------------------------------------------------
 # channel: one m3 trunk a net, from its lowest pin to its highest. The signal inputs keep their
-# own tracks with a vss trunk between ain and aref; every other net takes the first track, counted
-# from the block, that is free over its span, so a trunk never runs past the rows it serves.
+# own tracks with a vss trunk between ain and aref and an empty track either side of each; every
+# other net takes the first track, counted from the block, that is free over its span, so a trunk
+# never runs past the rows it serves.
 
 set channel_nets [concat [dict keys $fixed_tracks] $trunk_nets]
 array set trunk_low {}
@@ -596,6 +634,15 @@ proc take_track {net track} {
 }
 foreach {net track} $fixed_tracks {
     if {[info exists trunk_low($net)]} {take_track $net $track}
+}
+foreach net $quiet_nets {
+    if {![info exists trunk_low($net)]} continue
+    set track [dict get $fixed_tracks $net]
+    foreach side {-1 1} {
+        if {$track + $side >= 0} {
+            lappend track_spans([expr {$track + $side}]) [list $trunk_low($net) $trunk_high($net)]
+        }
+    }
 }
 foreach net $trunk_nets {
     if {![info exists trunk_low($net)] || [info exists trunk_x($net)]} continue
