@@ -27,7 +27,7 @@ XFREF2 vrefi sref vbpf vddh 0 strobe_follower
 XFREF3 vrefi sref vbpf vddh 0 strobe_follower
 XFREF4 vrefi sref vbpf vddh 0 strobe_follower
 
-XCORE sin sref lp ln vbpt vbps vbn vddh vdd 0 strobe_core
+XCORE sin sref lp ln vbpt vbps vbn vddh vdd 0 vin vrefi strobe_core
 
 * master held in track, slave holding, wiring between blocks as estimated in the comparator
 VSTBP stbps 0 {vdd - 0.98}

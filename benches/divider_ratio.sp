@@ -5,7 +5,7 @@ VH vddh 0 {vddh}
 VD vdd 0 {vdd}
 Vtop top 0 4.1
 Vref rtop 0 4.1
-XCORE top rtop outp outn vddh vdd 0 vddh vdd 0 strobe_core
+XCORE top rtop outp outn vddh vdd 0 vddh vdd 0 top rtop strobe_core
 
 .control
 set num_threads=1

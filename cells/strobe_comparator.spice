@@ -19,7 +19,7 @@ XRVREF vref vrefi vss sky130_fd_pr__res_high_po w=1.41 l=43
 XCVREF1 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVREF2 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-XCORE sin sref lp ln vbpt vbps vbn vddh vdd vss strobe_core
+XCORE sin sref lp ln vbpt vbps vbn vddh vdd vss vin vrefi strobe_core
 
 * master latches on the rise of stbp, slave on its fall
 XMASTER lp ln stbp stbn mp mn vbn vdd vss strobe_latch

@@ -40,16 +40,16 @@ set sd_metal 3.5
 
 # MIM units per role (top plate, bottom plate); a count of 0 leaves the role out
 set mim_ain_sin 2
-set mim_ain_vss 1
-set mim_aref_sref 2
-set mim_aref_vss 1
+set mim_ain_vss 0
+set mim_aref_sref 0
+set mim_aref_vss 0
 
 # channel trunks: fixed tracks first, then the rest in this order
 set fixed_tracks {ain 0 vss 2 aref 4 sref 6 sin 8}
 # nets whose neighbouring tracks stay empty along their trunks
 set quiet_nets {ain aref}
-set trunk_nets {cs dpa dpb pa pb sa sb cn outp outn vbpt vbps vbn vddh vdd}
-set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss}
+set trunk_nets {win wref cs dpa dpb pa pb sa sb cn outp outn vbpt vbps vbn vddh vdd}
+set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss win wref}
 
 # spacing
 set trunk_width 0.8
@@ -259,6 +259,20 @@ proc res_array {type w l strips body nguard x_right y_top over} {
             }
         }
     }
+    # a body net that no strip end carries is tied along the ring's east side, which faces the channel
+    if {[lsearch $north_nets $body] < 0 && [lsearch $south_nets $body] < 0} {
+        set east_x [lindex [lsort -real -index 1 $ring] end 1]
+        set east_ys {}
+        foreach c $ring {
+            if {abs([lindex $c 1] - $east_x) < 0.01} {lappend east_ys [lindex $c 4] [lindex $c 6]}
+        }
+        set low [expr {[lindex [lsort -real $east_ys] 0] + 0.3}]
+        set high [expr {[lindex [lsort -real $east_ys] end] - 0.3}]
+        set middle [expr {($low + $high) / 2.0}]
+        via mcon $east_x $middle 0 [expr {$high - $low}]
+        via via1 $east_x $middle 0 2.0
+        strap $body m2 $east_x $middle $track_height $over
+    }
     return [expr {$y + $by0 - $south_room}]
 }
 
@@ -402,7 +416,7 @@ set input_units [divider_strips di_ sin ain]
 set dummy_in {sin sin}
 set strips [concat [list $dummy_in] $input_units [lreverse $input_units] [list $dummy_in]]
 lappend local_nets di_n1 di_n2 di_n3
-set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips sin 1 $x_right $y_top {}]
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips win 1 $x_right $y_top {}]
 set y_top [expr {$y_top - $block_gap}]
 
 # reference attenuator: the same units at 1.25 times the length, mirrored, dummies at the ends
@@ -410,7 +424,7 @@ set ref_units [divider_strips dr_ sref aref]
 set dummy_ref {sref sref}
 set strips [concat [list $dummy_ref] $ref_units [lreverse $ref_units] [list $dummy_ref]]
 lappend local_nets dr_n1 dr_n2 dr_n3
-set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips sref 1 $x_right $y_top {}]
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips wref 1 $x_right $y_top {}]
 set y_top [expr {$y_top - $block_gap}]
 
 # MIM array, two rows point-symmetric about the centre, so every role with an even count has its
