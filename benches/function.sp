@@ -41,15 +41,6 @@ CQN qn 0 20f
 .save @m.xdut.xfref2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xfref3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xfref4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xcore.xpre.xmt1.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xcore.xpre.xmt2.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xcore.xpre.xmt3.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xcore.xpre.xmt4.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xcore.xpre.xmba.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xcore.xpre.xmbb.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xcore.xpre.xmia.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xpre.xmib.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xpre.xmnt.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xmaster.xtail.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xslave.xtail.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xmlf.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -75,30 +66,14 @@ echo "ivdd_ma = $&ivdd_ma"
 
 * branch currents at balance, over the last strobe period before the pattern
 * Each "branch" line gives the current and its design value in uA; the post step takes the errors.
+* The core's own branches are read by core_bias at its supply pins, since the extracted core's
+* devices carry no names.
 let follower_in = 1e6 * abs(@m.xdut.xfin1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin5.xmc.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran i_follower_in_ua avg follower_in from=2.5n to=5n
 echo "branch follower_in $&i_follower_in_ua 2250"
 let follower_ref = 1e6 * abs(@m.xdut.xfref1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran i_follower_ref_ua avg follower_ref from=2.5n to=5n
 echo "branch follower_ref $&i_follower_ref_ua 1800"
-let tail = 1e6 * abs(@m.xdut.xcore.xpre.xmt1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcore.xpre.xmt2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcore.xpre.xmt3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcore.xpre.xmt4.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran i_tail_ua avg tail from=2.5n to=5n
-echo "branch tail $&i_tail_ua 800"
-let bleed_a = 1e6 * abs(@m.xdut.xcore.xpre.xmba.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran i_bleed_a_ua avg bleed_a from=2.5n to=5n
-echo "branch bleed_a $&i_bleed_a_ua 50"
-let bleed_b = 1e6 * abs(@m.xdut.xcore.xpre.xmbb.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran i_bleed_b_ua avg bleed_b from=2.5n to=5n
-echo "branch bleed_b $&i_bleed_b_ua 50"
-let shifter_a = 1e6 * abs(@m.xdut.xcore.xpre.xmia.msky130_fd_pr__pfet_01v8[id])
-meas tran i_shifter_a_ua avg shifter_a from=2.5n to=5n
-echo "branch shifter_a $&i_shifter_a_ua 250"
-let shifter_b = 1e6 * abs(@m.xdut.xcore.xpre.xmib.msky130_fd_pr__pfet_01v8[id])
-meas tran i_shifter_b_ua avg shifter_b from=2.5n to=5n
-echo "branch shifter_b $&i_shifter_b_ua 250"
-let stage_tail = 1e6 * abs(@m.xdut.xcore.xpre.xmnt.msky130_fd_pr__nfet_01v8[id])
-meas tran i_stage_tail_ua avg stage_tail from=2.5n to=5n
-echo "branch stage_tail $&i_stage_tail_ua 500"
 let master_tail = 1e6 * abs(@m.xdut.xmaster.xtail.msky130_fd_pr__nfet_01v8[id])
 meas tran i_master_tail_ua avg master_tail from=2.5n to=5n
 echo "branch master_tail $&i_master_tail_ua 500"
