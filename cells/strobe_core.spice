@@ -1,25 +1,24 @@
 * strobe_core: both attenuators and the preamp, the block that is drawn
 
-.subckt strobe_core sin sref outp outn vbpt vbps vbn vddh vdd vss
+.subckt strobe_core sin sref outp outn vbpt vbps vbn vddh vdd vss win wref
 
 * input attenuator, 0.9 kohm at the tap
-XDIVI sin ain vss strobe_divider w=5.73 l=25.2
+XDIVI sin ain vss win strobe_divider w=5.73 l=25.2
 
 * reference attenuator, 1.25 times the input one's resistance (1.1 kohm at the tap), to match the
-* reference follower's four units against the input's five. aref must be nearly as stiff as ain,
-* because the pair's gate charge kicks it on every large edge and a held aref keeps that step.
-XDIVR sref aref vss strobe_divider w=5.73 l=31.8
+* reference follower's four units against the input's five. It carries DC only, but the pair's gate
+* charge kicks aref on every large edge, so its tap must recover as fast as ain: a larger area or a
+* MIM on aref slows that recovery.
+XDIVR sref aref vss wref strobe_divider w=5.73 l=31.8
 
-* feed-forward across each attenuator: with the bootstrapped poly it makes the attenuator nearly flat in
-* frequency, which takes RC at ain from 230 ps to under 60 ps at ss_hot. The input side carries the pair's
-* input capacitance and gets 98 fF; the reference side, whose tap sees mostly kicks, 50 fF.
-XCFI ain sin sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCFR aref sref sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* feed-forward across the input attenuator, 5 x 5 um MIM units (54 fF each), top plate on the tap so
+* the bottom plate's parasitic sits on the follower output. With the poly bootstrapped by its well it
+* makes the attenuator nearly flat in frequency. No MIM goes from the tap to vss or onto aref: every
+* femtofarad there slows the tail after a full-swing step (a tap-to-vss unit on each side tripled the
+* residue at the decide strobe), and aref must shed the pair's gate charge as fast as it can.
+XCTI1 ain sin sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCTI2 ain sin sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 XPRE ain aref outp outn vbpt vbps vbn vddh vdd vss strobe_preamp
-
-* wire load
-CWAIN ain vss 6f
-CWAREF aref vss 6f
 
 .ends strobe_core
