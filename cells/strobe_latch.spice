@@ -25,12 +25,13 @@ xdp2 outp inp outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 xdn1 outn inn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cross-coupled pair, 2 x 6 um a side at l=0.25: it sets most of the latch's offset (its Vt step appears
-* 1.4 times larger at the input), and this is as large as it gets before the master's pole costs dispersion
-xlp1 outn outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlp2 outn outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xln1 outp outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xln2 outp outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cross-coupled pair, 2 x 9 um a side at l=0.25: it sets most of the latch's offset (its Vt step appears
+* 1.4 times larger at the input). 1.5 times the first cut's area took the master's share of the offset
+* at the pin from 1.9 mV toward 1.6 mV; its drains add to the master's output pole
+xlp1 outn outp hold vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xlp2 outn outp hold vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xln1 outp outn hold vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xln2 outp outn hold vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * clock pair, 4 x 10 um a side, low Vov keeps the tail saturated at ss
 xct1 track clkb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and
+Each note is a failure met while building the comparator, with its cause and
 the fix. Figures are from the schematic at the named corner, run with
 ``signoff sim signoff/strobe.toml BENCH --corner CORNER`` unless a note says
 otherwise.
@@ -205,3 +205,109 @@ subtraction, so the decide deck codes its wanted bits as 0, 1 and 2. A
 ``{vref}`` parameter is not visible inside ``.control``; the decks copy it with
 ``.csparam``. A maximum time step equal to the print step (2 ps) made the first
 decide run take minutes; the long decks now give an explicit maximum step.
+
+Closing the corners and drawing the core
+========================================
+
+The notes below come from the work that closed the corners and drew the core.
+"Extracted" means the comparator with the Magic-extracted core
+(``signoff sim signoff/strobe.toml BENCH``, strobe_core has its layout key);
+"schematic" means the same run with ``--schematic``. Study runs on edited
+copies of the netlists were made outside the repository; they are named as
+such and are not reproducible from a make target.
+
+Settling after a full-swing step
+--------------------------------
+
+The settling bench (``benches/settling.sp``) reads lp - ln at the decide
+strobe instant after steps from either rail into 10 mV bits, referred to the
+pin through the gain measured on long runs of each level. On the first cut it
+read 2.4 to 7.8 mV at the four corners (schematic), which is why decide missed
+at ss. Splitting the waveform node by node at ss_cold and tt showed four
+parts, each with its own fix or limit:
+
+- the input follower slewed on the rise, so sin arrived up to 0.4 ns late;
+- ain overshot (ss, high capacitors) or lagged (tt, ff) with a time constant
+  near 0.3 ns, because the high-frequency ratio of the attenuator follows the
+  MIM's corner while its lower leg (the pair's gates and wiring) does not;
+- aref took the pair's gate charge (80 mV at the tap on a full-swing step) and
+  shed it through the reference attenuator's 1.1 kohm in about 0.25 ns;
+- the preamp, saturated by the step, added about 0.25 ns more, so its output
+  held two to three times the residue at ain - aref.
+
+Matched MIM units on both legs, the fix suggested in review, made it worse.
+With a tap-to-vss unit on each side (two feed-forward units above, one below)
+the extracted core read 38 to 93 mV: every unit lengthens the doublet that
+has to die out before the strobe, and the pair is still a large part of the
+lower leg. The units below the taps and on aref were taken out again.
+
+Attenuator well on the follower output
+--------------------------------------
+
+The first extraction put 366 fF on sin, mostly the n-well under the input
+attenuator's strips, which the first cut had tied to sin to bootstrap the
+poly. On the 0.5 ns, 3.0 V rise the follower then ran out of current, and
+core_edges gave 129 to 162 ps against 80 ps (extracted, four corners). The
+wells are now tied to the followers' inputs (the pin for the input
+attenuator, the filtered threshold for the reference one). The poly still
+moves with its strips, but the junction capacitance (about 225 fF at 3 V)
+loads the 50 ohm pin instead of sin. sin fell to 73 fF, and core_edges at tt
+from 155 to 96 ps. The pin now carries the well's junction: the leakage bench
+adds it from the kit's deep n-well junction model at the drawn size, 1.4 nA
+at 3.0 V and 100 C, within the 10 nA row.
+
+Reference attenuator of four times the area
+-------------------------------------------
+
+Planned to shrink the ratio term of the offset, two reference dividers in
+parallel at twice the length put 1.2 pF on sref and far more on the tap's
+inner nodes. aref then held the pair's kick for 0.6 ns and the settling
+residue on the extracted core rose to 43 to 95 mV. The reference attenuator
+is back to one divider of the input's units at 1.25 times the length. Note
+also that twice the length is not twice the resistance: each strip carries a
+59 ohm head, so l = 63.6 would have left the reference follower 1.6 % more
+divider current, a systematic offset of -3.1 mV at 2.8 V (l = 64.88 is right).
+
+Wiring capacitance of the first drawn core
+------------------------------------------
+
+The first layout routed every preamp net to one channel along a 406 um cell.
+The extraction gave 60 to 110 fF on cs, dpa, dpb, pa, pb, sa, sb and cn and
+92 fF on each tap, and the comparator settled three to four times slower than
+the schematic (settling residue 53 mV at tt against 6 mV). Reordering the
+blocks by connection, sharing channel tracks and trimming the generator's
+first metal brought those nets to 35 to 74 fF; moving the pair to the taps is
+the next step of the layout.
+
+Follower current on the fastest rise
+------------------------------------
+
+The row ``follower_current`` asks for 0.2 mA left in the input follower on
+every edge. Three attempts, each run with ``fol.py`` style probes of the five
+follower devices on the 0 to 3.0 V, 0.625 ns ramp (study copies, extracted
+core, tt / ss_cold / ff_cold):
+
+1. Attenuator well moved off sin (above): 0.064 / 0.054 / 0.025 mA, from
+   0.0001 mA.
+2. Follower sources at l = 1 (w = 45 and w = 50, diode w = 2.5 l = 1): the
+   source holds more current at the top (440 against 373 uA a unit at tt) but
+   its larger drain adds to sin: 0.013 to 0.056 mA.
+3. Both attenuators at 1.25 times the resistance, so the divider takes less at
+   the top of the range: 0.15 / 0.13 / 0.095 mA, with the settling residue
+   worse by a few mV until the feed-forward MIM is retuned.
+
+The follower must source the divider's 1.1 mA at the top of the range plus
+about 215 fF times 4.8 V/ns, against five units of 0.37 to 0.44 mA there.
+More current costs about 2 mW for each 0.2 mA in the input and reference
+followers together, and the power row has 0.6 mW left, so the row stays
+pending with its best figure.
+
+Branch currents of the drawn core
+---------------------------------
+
+The function bench read the tail, bleeds, shifter sources and stage tail by
+device name. The extracted core's devices are numbered by Magic, so on the
+drawn core those probes fail. The core's branches are now read by
+``core_bias`` at the core's supply pins (the vddh pin carries the tail and
+bleeds, the vdd pin the shifter sources and the stage), and the function
+bench keeps the branches it can name.

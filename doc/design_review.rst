@@ -156,3 +156,74 @@ notes give the history.
        slowest bias-line time constant), each followed directly by small bits
        of both signs.
      - ``decide``, row ``decide``.
+   * - R16
+     - The attenuator's high-frequency ratio is set by a MIM above the tap
+       and by the pair's gates and wiring below it, which follow different
+       corners. At ss_cold with high capacitors ain overshoots a full-swing
+       step and the preamp still holds a few mV of it at the decide strobe.
+     - blocks decide
+     - Matched MIM units on both legs (the suggested fix) were built and
+       run: a tap-to-vss unit on each side made the tail slower, and the
+       residue at the strobe rose from 6 to 44-95 mV on the extracted core,
+       because the doublet's time constant grew with the added capacitance.
+       The core now keeps the least capacitance at both taps: the attenuator
+       wells are driven from the follower inputs, so the bootstrapped poly no
+       longer loads sin; only the input side has a feed-forward MIM, sized for
+       the smallest worst residue over the corners; aref has none.
+     - ``settling`` at every corner and 0.2, 1.5 and 2.8 V, row
+       ``settle_residue`` (project, 5 mV), and ``decide``.
+   * - R17
+     - The follower sources lose about a third of their current at the top
+       of the range, the divider's well added 130 to 170 fF at sin, and the
+       follower cuts off on the fastest 3.0 V rise at every corner.
+     - blocks decide, costs dispersion
+     - The divider's well moved off sin onto the pin (sin went from 366 to
+       73 fF of extracted capacitance), which took the follower's lowest
+       current from 0.0001 mA to about 0.06 mA at tt. Longer sources (l = 1)
+       and a divider of 1.25 times the resistance were tried and recorded in
+       the design notes; neither reaches 0.2 mA within the power row.
+     - ``dispersion`` prints ``follower_min_ma`` at every corner, row
+       ``follower_current`` (project, at least 0.2 mA).
+   * - R18
+     - The 1.8 V current sources copied diodes at another Vds, so the stage
+       tail, shifter sources and latch tails ran up to 25 % low at ss_cold
+       and a shifter source left saturation.
+     - costs margin
+     - Every diode now sits at its copies' Vds, through a cascode or a
+       replica (a pa replica under the vbps diode), with longer tail units.
+     - ``function`` prints each branch current reachable by name against its
+       design value, row ``branch_error``; ``core_bias`` reads the core's
+       tail, bleeds, shifter sources and stage tail at its supply pins, row
+       ``core_branch_error`` (both project, 10 %).
+   * - R19
+     - The core's schematic carried wire loads and well diodes that have no
+       layout device, so LVS of the drawn core would not match.
+     - blocks layout
+     - The core's schematic has neither; the extracted netlist gives the
+       well and wiring capacitance. The leakage bench adds the input
+       attenuator's well junction at its drawn size, since the extraction
+       gives no junction.
+     - ``lvs`` of strobe_core in ``signoff/core.toml``; every comparator bench
+       runs on the extracted core.
+   * - R20
+     - The divider ratio term (2.9 mV at the pin at 2.8 V for both dividers)
+       was never budgeted.
+     - blocks offset
+     - A 30-sample breakdown at 2.8 V put the pair (with tail, bleeds and
+       cascodes) at 4.2 of the 6.3 mV, the master latch at 1.9 and the
+       shifters at 1.1. A reference divider of four times the area slowed
+       aref's recovery from the pair's kick (residue at the strobe 43 to
+       95 mV on the extracted core) and was taken out again, and a pair of
+       twice the area adds 117 fF at each tap. See the offset note.
+     - ``offset`` at 0.2, 1.5 and 2.8 V with 30 samples, row
+       ``offset_sigma``.
+   * - R21
+     - The dispersion run strobed once after a long track phase, while in use
+       the master decided 2.5 ns earlier.
+     - costs dispersion
+     - Each edge deck runs two earlier 400 MHz strobes, the last one 2.5 ns
+       before the bisected strobe, moving with it. At tt (schematic) this
+       moved every edge by 18 to 21 ps and the dispersion from 64.0 to
+       67.4 ps.
+     - ``dispersion``; the tests of the strobe train in
+       tests/test_dispersion.py.
