@@ -45,9 +45,9 @@ set mim_aref_sref 0
 set mim_aref_vss 0
 
 # channel trunks: fixed tracks first, then the rest in this order
-set fixed_tracks {ain 0 vss 2 aref 4 sref 6 sin 8}
+set fixed_tracks {vss 0 sin 2 sref 4}
 # nets whose neighbouring tracks stay empty along their trunks
-set quiet_nets {ain aref}
+set quiet_nets {}
 set trunk_nets {win wref cs dpa dpb pa pb sa sb cn outp outn vbpt vbps vbn vddh vdd}
 set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss win wref}
 
@@ -59,6 +59,10 @@ set block_gap 4.0
 set channel_gap 3.0
 set track_height 0.6
 set track_pitch 1.2
+# ain, vss shield and aref risers beside the pair, and how far the cascodes stand off
+set riser_width 0.4
+set riser_pitch 1.0
+set cascode_gap 12.0
 
 set output build/gds/strobe_core.gds
 
@@ -251,6 +255,7 @@ proc res_array {type w l strips body nguard x_right y_top over} {
         foreach net $nets {
             set xs [lsort -real $track_x($net)]
             set ty $track_y($net)
+            set ::track_at($net) [list $ty [lindex $xs 0] [lindex $xs end]]
             if {[lsearch $local_nets $net] >= 0} {
                 rect m2 [lindex $xs 0] [expr {$ty - $track_height / 2.0}] [lindex $xs end] [expr {$ty + $track_height / 2.0}]
             } else {
@@ -367,10 +372,12 @@ proc mos_row {devices right_edge over} {
     # gate and body lines run from their leftmost tie to the right end
     array set line_x0 {}
     array set line_net {}
+    array set line_x1 {}
     foreach g $gate_lines {
         lassign $g net gy gx
         set key [format %.3f $gy]
         if {![info exists line_x0($key)] || $gx < $line_x0($key)} {set line_x0($key) [expr {$gx - 0.6}]}
+        if {![info exists line_x1($key)] || $gx > $line_x1($key)} {set line_x1($key) [expr {$gx + 0.3}]}
         if {[info exists line_net($key)] && $line_net($key) ne $net} {
             error "two nets on one gate line at $gy: $line_net($key) $net"
         }
@@ -378,6 +385,13 @@ proc mos_row {devices right_edge over} {
     }
     set lines {}
     foreach key [array names line_x0] {
+        # ain and aref gate lines stay in the row and end on their risers
+        if {[info exists ::riser_x($line_net($key))]} {
+            set net $line_net($key)
+            rect m2 $::riser_x($net) [expr {$key - 0.15}] $line_x1($key) [expr {$key + 0.15}]
+            lappend ::riser_taps($net) $key
+            continue
+        }
         lappend lines [list $line_net($key) $key 0.3 $line_x0($key)]
     }
     foreach net $rails {
@@ -407,25 +421,40 @@ set channel_x 0.0
 set x_right [expr {-$channel_gap}]
 set y_top 0.0
 
-# input attenuator: units T1 T2 B1 B2 B3 of two strips, mirrored about the centre, dummies at the ends
-proc divider_strips {prefix top tap} {
-    set pattern [list [list $top ${prefix}n1] [list $tap ${prefix}n1] [list $tap ${prefix}n2] [list ${prefix}n3 ${prefix}n2] [list ${prefix}n3 vss]]
-    return $pattern
+# attenuator strips B3 B2 T1 T2 B1, mirrored about the centre with dummies at the ends, so the
+# tap strips sit in the middle. Each strip is {north south}; the tap end faces the pair.
+proc divider_strips {prefix top tap tap_side} {
+    set units [list [list vss ${prefix}n3] [list ${prefix}n2 ${prefix}n3] [list ${prefix}n1 $top] \
+        [list ${prefix}n1 $tap] [list ${prefix}n2 $tap]]
+    if {$tap_side eq "north"} {set units [lmap unit $units {lreverse $unit}]}
+    return [concat [list [list $top $top]] $units [lreverse $units] [list [list $top $top]]]
 }
-set input_units [divider_strips di_ sin ain]
-set dummy_in {sin sin}
-set strips [concat [list $dummy_in] $input_units [lreverse $input_units] [list $dummy_in]]
-lappend local_nets di_n1 di_n2 di_n3
-set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips win 1 $x_right $y_top {}]
-set y_top [expr {$y_top - $block_gap}]
+lappend local_nets ain aref di_n1 di_n2 di_n3 dr_n1 dr_n2 dr_n3
 
-# reference attenuator: the same units at 1.25 times the length, mirrored, dummies at the ends
-set ref_units [divider_strips dr_ sref aref]
-set dummy_ref {sref sref}
-set strips [concat [list $dummy_ref] $ref_units [lreverse $ref_units] [list $dummy_ref]]
-lappend local_nets dr_n1 dr_n2 dr_n3
-set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips wref 1 $x_right $y_top {}]
-set y_top [expr {$y_top - $block_gap}]
+# MOS generator call, with first metal over sources and drains cut to sd_metal
+proc mos {type w l nf} {
+    global sd_metal
+    set cover [expr {min(100, int(100.0 * $sd_metal / $w))}]
+    return [device $type w $w l $l nf $nf guard 1 viasrc $cover viadrn $cover]
+}
+
+# 5 V devices
+set pair [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($pair_w) / $pair_nf}] $pair_l $pair_nf]
+set casc [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($casc_w) / $casc_nf}] $casc_l $casc_nf]
+set tail [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($tail_w) / $tail_nf}] $tail_l $tail_nf]
+set bleed [mos sky130_fd_pr__pfet_g5v0d10v5 $bleed_w $bleed_l 1]
+
+proc width_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$x1 - $x0}] }
+proc height_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$y1 - $y0}] }
+
+# pair columns, and the ain, vss and aref risers on the pair's cascode side
+set pair_step [expr {[width_of $pair] + 2.5}]
+set pair_left [expr {$x_right - 3.0 - 4 * $pair_step}]
+set riser_x(ain) [expr {$pair_left - 0.6}]
+set shield_x [expr {$riser_x(ain) - $riser_pitch}]
+set riser_x(aref) [expr {$shield_x - $riser_pitch}]
+set riser_taps(ain) {}
+set riser_taps(aref) {}
 
 # MIM array, two rows point-symmetric about the centre, so every role with an even count has its
 # centroid there. Odd units are paired across the centre with each other; a ring of vss dummies
@@ -457,8 +486,8 @@ if {$columns > 0} {
     set dummy_row [lrepeat [expr {$columns + 2}] {vss vss}]
     set upper [list {vss vss}]
     set lower [list {vss vss}]
-    foreach pair $pairs {lappend upper [lindex $pair 0]}
-    foreach pair [lreverse $pairs] {lappend lower [lindex $pair 1]}
+    foreach couple $pairs {lappend upper [lindex $couple 0]}
+    foreach couple [lreverse $pairs] {lappend lower [lindex $couple 1]}
     lappend upper {vss vss}
     lappend lower {vss vss}
     set mim_rows [list $dummy_row $lower $upper $dummy_row]
@@ -476,7 +505,9 @@ set mim_pitch_x [expr {$mx1 - $mx0 + 1.6}]
 set band [expr {2.0 + 3 * $track_pitch}]
 set mim_pitch_y [expr {$my1 - $my0 + 2 * $band}]
 set row_count [llength $mim_rows]
-set array_left [expr {$x_right - 6.0 - $columns * $mim_pitch_x}]
+# the array's east side stands just west of the ain riser
+set array_left [expr {$riser_x(ain) - 0.9 - $columns * $mim_pitch_x}]
+set mim_riser_top {}
 set y_base [expr {$y_top - $row_count * $mim_pitch_y}]
 set row 0
 foreach units $mim_rows {
@@ -504,7 +535,13 @@ foreach units $mim_rows {
         if {![info exists span(t$net)]} continue
         set ty [expr {$cy + $my1 + 1.8 + [lsearch $top_nets $net] * $track_pitch}]
         set x0 [expr {[lindex [lsort -real $span(t$net)] 0] - 0.6}]
-        set xe [expr {$array_left + $columns * $mim_pitch_x + 1.5}]
+        if {$net eq "ain"} {
+            rect m3 $x0 [expr {$ty - 0.3}] [expr {$riser_x(ain) + 0.3}] [expr {$ty + 0.3}]
+            stack m3 m4 $riser_x(ain) $ty
+            if {$mim_riser_top eq {} || $ty > $mim_riser_top} {set mim_riser_top $ty}
+            continue
+        }
+        set xe [expr {$riser_x(ain) + 1.8}]
         rect m3 $x0 [expr {$ty - 0.3}] $xe [expr {$ty + 0.3}]
         stack m3 m4 $xe $ty
         rect m4 $xe [expr {$ty - 0.3}] $channel_x [expr {$ty + 0.3}]
@@ -521,41 +558,12 @@ foreach units $mim_rows {
 }
 set y_top [expr {$y_base - $block_gap}]
 
-# MOS generator call, with first metal over sources and drains cut to sd_metal
-proc mos {type w l nf} {
-    global sd_metal
-    set cover [expr {min(100, int(100.0 * $sd_metal / $w))}]
-    return [device $type w $w l $l nf $nf guard 1 viasrc $cover viadrn $cover]
-}
-
-# 5 V devices
-set pair [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($pair_w) / $pair_nf}] $pair_l $pair_nf]
-set casc [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($casc_w) / $casc_nf}] $casc_l $casc_nf]
-set tail [mos sky130_fd_pr__pfet_g5v0d10v5 [expr {double($tail_w) / $tail_nf}] $tail_l $tail_nf]
-set bleed [mos sky130_fd_pr__pfet_g5v0d10v5 $bleed_w $bleed_l 1]
-
-proc width_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$x1 - $x0}] }
-proc height_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$y1 - $y0}] }
-
-# tail and bleeds
-set height [height_of $tail]
-set cy [expr {$y_top - $height / 2.0}]
-set step [expr {[width_of $tail] + 2.5}]
-set devices {}
-set x [expr {$x_right - 3.0 - 4 * $step + $step / 2.0}]
-for {set k 1} {$k <= 4} {incr k} {
-    lappend devices [list XMT$k $tail $x $cy 0 vddh cs vbpt vddh]
-    set x [expr {$x + $step}]
-}
-mos_row $devices $x_right {}
-set tail_left [expr {$x_right - 3.0 - 4 * $step}]
-set bx [expr {$tail_left - 9.0 - [width_of $bleed] / 2.0}]
-mos_row [list [list XMBA $bleed [expr {$bx - [width_of $bleed] - 2.5}] $cy 0 vddh dpa vbpt vddh] \
-              [list XMBB $bleed $bx $cy 0 vddh dpb vbpt vddh]] [expr {$tail_left - 1.5}] m4
-set y_top [expr {$y_top - $height - $block_gap - 2.0}]
+# input attenuator, tap to the south
+set strips [divider_strips di_ sin ain south]
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips win 1 $x_right $y_top {}]
+set y_top [expr {$y_top - $block_gap}]
 
 # pair, ABBA over BAAB, with the cascodes beside it
-set pair_step [expr {[width_of $pair] + 2.5}]
 set pair_rows {{A B B A} {B A A B}}
 set row_index 0
 foreach pattern $pair_rows {
@@ -573,20 +581,67 @@ foreach pattern $pair_rows {
         }
         set x [expr {$x + $pair_step}]
     }
-    set pair_left [expr {$x_right - 3.0 - 4 * $pair_step}]
     mos_row $devices $x_right {}
     # cascode of the side whose drains this row's outer devices carry
     set side [lindex $pattern 0]
-    set cx [expr {$pair_left - 8.0 - [width_of $casc] / 2.0}]
+    set cx [expr {$pair_left - $cascode_gap - [width_of $casc] / 2.0}]
     if {$side eq "A"} {
-        mos_row [list [list XMCA $casc $cx $cy 0 pa dpa vss vddh]] [expr {$pair_left - 1.5}] m4
+        mos_row [list [list XMCA $casc $cx $cy 0 pa dpa vss vddh]] [expr {$pair_left - $cascode_gap + 6.5}] m4
     } else {
-        mos_row [list [list XMCB $casc $cx $cy 0 pb dpb vss vddh]] [expr {$pair_left - 1.5}] m4
+        mos_row [list [list XMCB $casc $cx $cy 0 pb dpb vss vddh]] [expr {$pair_left - $cascode_gap + 6.5}] m4
     }
     set y_top [expr {$y_top - $height - 2.5}]
     incr row_index
 }
 set y_top [expr {$y_top - $block_gap}]
+
+# reference attenuator, 1.25 times the input's length, tap to the north
+set strips [divider_strips dr_ sref aref north]
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips wref 1 $x_right $y_top {}]
+set y_top [expr {$y_top - $block_gap}]
+
+# Risers: ain on m4 from the MIM array down to its tap track, then on m3 to the pair's gate lines;
+# aref on m3 from its tap track up to the gate lines. A vss riser runs between them.
+foreach net {ain aref} {
+    lassign $track_at($net) ty tx0 tx1
+    set x $riser_x($net)
+    rect m2 [expr {min($tx0, $x - 0.45)}] [expr {$ty - $track_height / 2.0}] [expr {max($tx1, $x + 0.45)}] [expr {$ty + $track_height / 2.0}]
+    via via2 $x $ty
+    set ys [concat $ty $riser_taps($net)]
+    foreach gy $riser_taps($net) {via via2 $x $gy}
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.17}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
+    rect m3 [expr {$x - $riser_width / 2.0}] $low [expr {$x + $riser_width / 2.0}] $high
+    set riser_span($net) [list $low $high]
+}
+if {$mim_riser_top ne {}} {
+    set ty [lindex $track_at(ain) 0]
+    rect m4 [expr {$riser_x(ain) - 0.3}] $ty [expr {$riser_x(ain) + 0.3}] $mim_riser_top
+    via via3 $riser_x(ain) $ty
+}
+set low [lindex $riser_span(aref) 0]
+set high [lindex $riser_span(ain) 1]
+rect m3 [expr {$shield_x - $riser_width / 2.0}] $low [expr {$shield_x + $riser_width / 2.0}] $high
+set tie_y [expr {$high - 1.5}]
+via via2 $shield_x $tie_y
+strap vss m2 $shield_x $tie_y 0.34
+
+# tail and bleeds
+set height [height_of $tail]
+set cy [expr {$y_top - $height / 2.0}]
+set step [expr {[width_of $tail] + 2.5}]
+set devices {}
+set x [expr {$x_right - 3.0 - 4 * $step + $step / 2.0}]
+for {set k 1} {$k <= 4} {incr k} {
+    lappend devices [list XMT$k $tail $x $cy 0 vddh cs vbpt vddh]
+    set x [expr {$x + $step}]
+}
+mos_row $devices $x_right {}
+set tail_left [expr {$x_right - 3.0 - 4 * $step}]
+set bx [expr {$tail_left - 9.0 - [width_of $bleed] / 2.0}]
+mos_row [list [list XMBA $bleed [expr {$bx - [width_of $bleed] - 2.5}] $cy 0 vddh dpa vbpt vddh] \
+              [list XMBB $bleed $bx $cy 0 vddh dpb vbpt vddh]] [expr {$tail_left - 1.5}] m4
+set y_top [expr {$y_top - $height - $block_gap - 2.0}]
 
 # cascode loads on the substrate, mirrored, dummies at the ends
 set strips {{vss vss} {pa vss} {pb vss} {pb vss} {pa vss} {vss vss}}
@@ -625,10 +680,9 @@ set strips {{vss vss} {vdd outp} {vdd outn} {vdd outn} {vdd outp} {vss vss}}
 set y_top [res_array sky130_fd_pr__res_high_po_2p85 $oload_w $oload_l $strips vss 0 $x_right $y_top {}]
 
 # --------------------------------------------------------------------------
-# channel: one m3 trunk a net, from its lowest pin to its highest. The signal inputs keep their
-# own tracks with a vss trunk between ain and aref and an empty track either side of each; every
-# other net takes the first track, counted from the block, that is free over its span, so a trunk
-# never runs past the rows it serves.
+# channel: one m3 trunk a net, from its lowest pin to its highest. ain and aref never come here.
+# Fixed tracks go first; every other net takes the first track, counted from the block, that is
+# free over its span, so a trunk never runs past the rows it serves.
 
 set channel_nets [concat [dict keys $fixed_tracks] $trunk_nets]
 array set trunk_low {}
