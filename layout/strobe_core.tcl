@@ -59,10 +59,9 @@ set block_gap 4.0
 set channel_gap 3.0
 set track_height 0.6
 set track_pitch 1.2
-# ain, vss shield and aref risers beside the pair, and how far the cascodes stand off
+# ain, vss shield and aref risers beside the pair
 set riser_width 0.4
 set riser_pitch 1.0
-set cascode_gap 12.0
 
 set output build/gds/strobe_core.gds
 
@@ -369,30 +368,35 @@ proc mos_row {devices right_edge over} {
         lappend gate_lines [list $body $ny $bx]
     }
 
-    # gate and body lines run from their leftmost tie to the right end
+    # Gate and body lines run from their leftmost tie to the right end. The ain and aref gate lines
+    # stay in the row instead and end on their risers, so another net may share their height further
+    # east (a cascode's gate beside the pair).
     array set line_x0 {}
-    array set line_net {}
     array set line_x1 {}
     foreach g $gate_lines {
         lassign $g net gy gx
-        set key [format %.3f $gy]
+        set key [list $net [format %.3f $gy]]
         if {![info exists line_x0($key)] || $gx < $line_x0($key)} {set line_x0($key) [expr {$gx - 0.6}]}
         if {![info exists line_x1($key)] || $gx > $line_x1($key)} {set line_x1($key) [expr {$gx + 0.3}]}
-        if {[info exists line_net($key)] && $line_net($key) ne $net} {
-            error "two nets on one gate line at $gy: $line_net($key) $net"
-        }
-        set line_net($key) $net
     }
     set lines {}
     foreach key [array names line_x0] {
-        # ain and aref gate lines stay in the row and end on their risers
-        if {[info exists ::riser_x($line_net($key))]} {
-            set net $line_net($key)
-            rect m2 $::riser_x($net) [expr {$key - 0.15}] $line_x1($key) [expr {$key + 0.15}]
-            lappend ::riser_taps($net) $key
+        lassign $key net gy
+        if {[info exists ::riser_x($net)]} {
+            rect m2 $::riser_x($net) [expr {$gy - 0.15}] $line_x1($key) [expr {$gy + 0.15}]
+            lappend ::riser_taps($net) $gy
             continue
         }
-        lappend lines [list $line_net($key) $key 0.3 $line_x0($key)]
+        lappend lines [list $net $gy 0.3 $line_x0($key)]
+    }
+    foreach line $lines {
+        lassign $line net gy
+        foreach other [array names line_x0] {
+            lassign $other other_net other_y
+            if {$other_net ne $net && abs($other_y - $gy) < 0.01 && $line_x1($other) > $line_x0([list $net $gy])} {
+                error "two nets on one gate line at $gy: $net $other_net"
+            }
+        }
     }
     foreach net $rails {
         lappend lines [list $net $rail_y($net) $height $rail_x0($net)]
@@ -447,9 +451,10 @@ set bleed [mos sky130_fd_pr__pfet_g5v0d10v5 $bleed_w $bleed_l 1]
 proc width_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$x1 - $x0}] }
 proc height_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$y1 - $y0}] }
 
-# pair columns, and the ain, vss and aref risers on the pair's cascode side
+# pair and cascode columns, and the ain, vss and aref risers west of the pair
 set pair_step [expr {[width_of $pair] + 2.5}]
-set pair_left [expr {$x_right - 3.0 - 4 * $pair_step}]
+set casc_step [expr {[width_of $casc] + 2.5}]
+set pair_left [expr {$x_right - 3.0 - $casc_step - 4 * $pair_step}]
 set riser_x(ain) [expr {$pair_left - 0.6}]
 set shield_x [expr {$riser_x(ain) - $riser_pitch}]
 set riser_x(aref) [expr {$shield_x - $riser_pitch}]
@@ -570,7 +575,7 @@ foreach pattern $pair_rows {
     set height [expr {max([height_of $pair], [height_of $casc])}]
     set cy [expr {$y_top - $height / 2.0}]
     set devices {}
-    set x [expr {$x_right - 3.0 - 4 * $pair_step + $pair_step / 2.0}]
+    set x [expr {$pair_left + $pair_step / 2.0}]
     set k 0
     foreach side $pattern {
         incr k
@@ -581,15 +586,15 @@ foreach pattern $pair_rows {
         }
         set x [expr {$x + $pair_step}]
     }
-    mos_row $devices $x_right {}
-    # cascode of the side whose drains this row's outer devices carry
-    set side [lindex $pattern 0]
-    set cx [expr {$pair_left - $cascode_gap - [width_of $casc] / 2.0}]
-    if {$side eq "A"} {
-        mos_row [list [list XMCA $casc $cx $cy 0 pa dpa vss vddh]] [expr {$pair_left - $cascode_gap + 6.5}] m4
+    # cascode of the side whose drains this row's outer devices carry, east of the pair on the
+    # same rails
+    set x [expr {$pair_left + 4 * $pair_step + $casc_step / 2.0}]
+    if {[lindex $pattern 0] eq "A"} {
+        lappend devices [list XMCA $casc $x $cy 0 pa dpa vss vddh]
     } else {
-        mos_row [list [list XMCB $casc $cx $cy 0 pb dpb vss vddh]] [expr {$pair_left - $cascode_gap + 6.5}] m4
+        lappend devices [list XMCB $casc $x $cy 0 pb dpb vss vddh]
     }
+    mos_row $devices $x_right {}
     set y_top [expr {$y_top - $height - 2.5}]
     incr row_index
 }
