@@ -59,6 +59,10 @@ set block_gap 4.0
 set channel_gap 3.0
 set track_height 0.6
 set track_pitch 1.2
+# first metal from a resistor strip's end down to its track
+set stub_width 1.0
+# body line lifted off the pair's gate lines
+set body_lift 1.0
 # ain, vss shield and aref risers beside the pair
 set riser_width 0.4
 set riser_pitch 1.0
@@ -204,7 +208,7 @@ proc strap {net layer x y height {over {}}} {
 
 set local_nets {}
 proc res_array {type w l strips body nguard x_right y_top over} {
-    global track_height track_pitch channel_x local_nets
+    global track_height track_pitch channel_x local_nets stub_width
     set count [llength $strips]
     set dev [device $type w $w l $l nx $count n_guard $nguard guard 1 vias 1]
     lassign [dict get $dev bbox] bx0 by0 bx1 by1
@@ -241,7 +245,7 @@ proc res_array {type w l strips body nguard x_right y_top over} {
             if {$sign * ($cy - $y) < 0} continue
             set strip_index [lsearch -exact [lsort -real [lmap e $ends {lindex $e 1}]] $cx]
             set net [lindex [lindex $strips [expr {$strip_index / 2}]] [expr {$sign > 0 ? 0 : 1}]]
-            set stub [expr {min(2.0, ($ex1 - $ex0) / 2.0)}]
+            set stub [expr {min($stub_width, ($ex1 - $ex0) / 2.0)}]
             set ty $track_y($net)
             rect m1 [expr {$cx - $stub / 2.0}] $cy [expr {$cx + $stub / 2.0}] [expr {$ty + $sign * $track_height / 2.0}]
             via via1 $cx $ty [expr {$stub - 0.12}] [expr {$track_height - 0.12}]
@@ -285,7 +289,7 @@ proc res_array {type w l strips body nguard x_right y_top over} {
 # gate lines on m2 over the poly contact rows, body line on m2 over the ring's north side.
 # Each device: {name dev x flip even_net odd_net gate_net body_net}
 
-proc mos_row {devices right_edge over} {
+proc mos_row {devices right_edge over {lift 0}} {
     global track_height
     set rails {}
     set placed_list {}
@@ -364,6 +368,10 @@ proc mos_row {devices right_edge over} {
         lassign [dict get $placed bbox] px0 py0 px1 py1
         set bx [expr {($px0 + $px1) / 2.0}]
         via mcon $bx $ny 1.0 0
+        if {$lift > 0} {
+            rect m1 [expr {$bx - 0.3}] $ny [expr {$bx + 0.3}] [expr {$ny + $lift}]
+            set ny [expr {$ny + $lift}]
+        }
         via via1 $bx $ny 1.0 0 0
         lappend gate_lines [list $body $ny $bx]
     }
@@ -451,15 +459,18 @@ set bleed [mos sky130_fd_pr__pfet_g5v0d10v5 $bleed_w $bleed_l 1]
 proc width_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$x1 - $x0}] }
 proc height_of {dev} { lassign [dict get $dev bbox] x0 y0 x1 y1; return [expr {$y1 - $y0}] }
 
-# pair and cascode columns, and the ain, vss and aref risers west of the pair
+# pair and cascode columns, then the aref, vss and ain risers west of the pair, and the MIM
+# array west of those
 set pair_step [expr {[width_of $pair] + 2.5}]
 set casc_step [expr {[width_of $casc] + 2.5}]
 set pair_left [expr {$x_right - 3.0 - $casc_step - 4 * $pair_step}]
-set riser_x(ain) [expr {$pair_left - 0.6}]
-set shield_x [expr {$riser_x(ain) - $riser_pitch}]
-set riser_x(aref) [expr {$shield_x - $riser_pitch}]
+set riser_x(aref) [expr {$pair_left - 0.6}]
+set shield_x [expr {$riser_x(aref) - $riser_pitch}]
+set riser_x(ain) [expr {$shield_x - $riser_pitch}]
 set riser_taps(ain) {}
 set riser_taps(aref) {}
+set riser_joins(ain) {}
+set shield_taps {}
 
 # MIM array, two rows point-symmetric about the centre, so every role with an even count has its
 # centroid there. Odd units are paired across the centre with each other; a ring of vss dummies
@@ -498,22 +509,40 @@ if {$columns > 0} {
     set mim_rows [list $dummy_row $lower $upper $dummy_row]
 }
 
-# MIM array: top-plate tracks (m3) above each row, bottom-plate tracks (m2) below
+# input attenuator, tap to the south
+set strips [divider_strips di_ sin ain south]
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips win 1 $x_right $y_top {}]
+set sin_track $track_at(sin)
+set y_top [expr {$y_top - $block_gap}]
+set band_top $y_top
+
+# MIM array beside the pair: top-plate tracks (m3) above each row, bottom-plate tracks (m2)
+# below. The ain tracks end on the ain riser, and the sin ones on a riser west of the array that
+# climbs to the input attenuator's sin track. The vss tracks meet on m4 east of the array, which
+# joins the shield riser once the pair's gate lines are known.
 set mim [device sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l]
 lassign [dict get $mim bbox] mx0 my0 mx1 my1
 set bottom_contact [lindex [dict get $mim contacts] 0]
 set mim_top_x [expr {($mx0 + [lindex $bottom_contact 3]) / 2.0}]
-set top_nets {ain aref vss}
-set bottom_nets {sin sref vss}
+set top_nets {}
+set bottom_nets {}
+foreach net {ain aref vss} {
+    if {[lsearch -index 0 [concat {*}$mim_rows] $net] >= 0} {lappend top_nets $net}
+}
+foreach net {sin sref vss} {
+    if {[lsearch -index 1 [concat {*}$mim_rows] $net] >= 0} {lappend bottom_nets $net}
+}
 set columns [llength [lindex $mim_rows 0]]
 set mim_pitch_x [expr {$mx1 - $mx0 + 1.6}]
-set band [expr {2.0 + 3 * $track_pitch}]
+set band [expr {2.0 + max([llength $top_nets], [llength $bottom_nets]) * $track_pitch}]
 set mim_pitch_y [expr {$my1 - $my0 + 2 * $band}]
 set row_count [llength $mim_rows]
-# the array's east side stands just west of the ain riser
-set array_left [expr {$riser_x(ain) - 0.9 - $columns * $mim_pitch_x}]
-set mim_riser_top {}
+set array_left [expr {$riser_x(ain) - 2.0 - $columns * $mim_pitch_x}]
 set y_base [expr {$y_top - $row_count * $mim_pitch_y}]
+set sin_x [expr {$array_left - 1.0}]
+set sin_taps {}
+set mim_vss_x [expr {$riser_x(ain) - 1.2}]
+set mim_vss_taps {}
 set row 0
 foreach units $mim_rows {
     set cy [expr {$y_base + ($row + 0.5) * $mim_pitch_y}]
@@ -539,34 +568,44 @@ foreach units $mim_rows {
     foreach net $top_nets {
         if {![info exists span(t$net)]} continue
         set ty [expr {$cy + $my1 + 1.8 + [lsearch $top_nets $net] * $track_pitch}]
-        set x0 [expr {[lindex [lsort -real $span(t$net)] 0] - 0.6}]
+        set xs [lsort -real $span(t$net)]
+        set x0 [expr {[lindex $xs 0] - 0.6}]
         if {$net eq "ain"} {
-            rect m3 $x0 [expr {$ty - 0.3}] [expr {$riser_x(ain) + 0.3}] [expr {$ty + 0.3}]
-            stack m3 m4 $riser_x(ain) $ty
-            if {$mim_riser_top eq {} || $ty > $mim_riser_top} {set mim_riser_top $ty}
-            continue
+            rect m3 $x0 [expr {$ty - 0.3}] $riser_x(ain) [expr {$ty + 0.3}]
+            lappend riser_joins(ain) $ty
+        } elseif {$net eq "vss"} {
+            rect m3 $x0 [expr {$ty - 0.3}] $mim_vss_x [expr {$ty + 0.3}]
+            stack m3 m4 $mim_vss_x $ty
+            lappend mim_vss_taps $ty
+        } else {
+            error "no route for MIM top plates on $net"
         }
-        set xe [expr {$riser_x(ain) + 1.8}]
-        rect m3 $x0 [expr {$ty - 0.3}] $xe [expr {$ty + 0.3}]
-        stack m3 m4 $xe $ty
-        rect m4 $xe [expr {$ty - 0.3}] $channel_x [expr {$ty + 0.3}]
-        pin $net m4 $channel_x $ty 0.6
     }
     foreach net $bottom_nets {
         if {![info exists span(b$net)]} continue
         set by [expr {$cy + $my0 - 1.8 - [lsearch $bottom_nets $net] * $track_pitch}]
-        set x0 [expr {[lindex [lsort -real $span(b$net)] 0] - 0.6}]
-        rect m2 $x0 [expr {$by - 0.3}] $channel_x [expr {$by + 0.3}]
-        pin $net m2 $channel_x $by 0.6
+        set xs [lsort -real $span(b$net)]
+        if {$net eq "sin"} {
+            rect m2 $sin_x [expr {$by - 0.3}] [expr {[lindex $xs end] + 0.6}] [expr {$by + 0.3}]
+            via via2 $sin_x $by
+            lappend sin_taps $by
+        } elseif {$net eq "vss"} {
+            rect m2 [expr {[lindex $xs 0] - 0.6}] [expr {$by - 0.3}] $mim_vss_x [expr {$by + 0.3}]
+            stack m2 m4 $mim_vss_x $by
+            lappend mim_vss_taps $by
+        } else {
+            error "no route for MIM bottom plates on $net"
+        }
     }
     incr row
 }
-set y_top [expr {$y_base - $block_gap}]
-
-# input attenuator, tap to the south
-set strips [divider_strips di_ sin ain south]
-set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips win 1 $x_right $y_top {}]
-set y_top [expr {$y_top - $block_gap}]
+set mim_bottom $y_base
+if {$sin_taps ne {}} {
+    lassign $sin_track sy
+    via via2 $sin_x $sy
+    rect m3 [expr {$sin_x - $riser_width / 2.0}] [expr {[tcl::mathfunc::min {*}$sin_taps] - 0.17}] \
+        [expr {$sin_x + $riser_width / 2.0}] [expr {$sy + 0.17}]
+}
 
 # pair, ABBA over BAAB, with the cascodes beside it
 set pair_rows {{A B B A} {B A A B}}
@@ -594,40 +633,51 @@ foreach pattern $pair_rows {
     } else {
         lappend devices [list XMCB $casc $x $cy 0 pb dpb vss vddh]
     }
-    mos_row $devices $x_right {}
+    mos_row $devices $x_right {} $body_lift
     set y_top [expr {$y_top - $height - 2.5}]
     incr row_index
 }
-set y_top [expr {$y_top - $block_gap}]
+set y_top [expr {min($y_top, $mim_bottom) - $block_gap}]
 
 # reference attenuator, 1.25 times the input's length, tap to the north
 set strips [divider_strips dr_ sref aref north]
 set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips wref 1 $x_right $y_top {}]
 set y_top [expr {$y_top - $block_gap}]
 
-# Risers: ain on m4 from the MIM array down to its tap track, then on m3 to the pair's gate lines;
-# aref on m3 from its tap track up to the gate lines. A vss riser runs between them.
+# ain and aref risers from their tap tracks to the gate lines, a vss riser between them
 foreach net {ain aref} {
     lassign $track_at($net) ty tx0 tx1
     set x $riser_x($net)
     rect m2 [expr {min($tx0, $x - 0.45)}] [expr {$ty - $track_height / 2.0}] [expr {max($tx1, $x + 0.45)}] [expr {$ty + $track_height / 2.0}]
     via via2 $x $ty
-    set ys [concat $ty $riser_taps($net)]
     foreach gy $riser_taps($net) {via via2 $x $gy}
+    set ys [concat $ty $riser_taps($net)]
+    if {[info exists riser_joins($net)]} {set ys [concat $ys $riser_joins($net)]}
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.17}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
     rect m3 [expr {$x - $riser_width / 2.0}] $low [expr {$x + $riser_width / 2.0}] $high
-    set riser_span($net) [list $low $high]
 }
-if {$mim_riser_top ne {}} {
-    set ty [lindex $track_at(ain) 0]
-    rect m4 [expr {$riser_x(ain) - 0.3}] $ty [expr {$riser_x(ain) + 0.3}] $mim_riser_top
-    via via3 $riser_x(ain) $ty
+# MIM vss to the shield on m4, over the ain riser at a height clear of every gate-line via
+if {$mim_vss_taps ne {}} {
+    set taps [lsort -real $mim_vss_taps]
+    rect m4 [expr {$mim_vss_x - 0.3}] [expr {[lindex $taps 0] - 0.3}] [expr {$mim_vss_x + 0.3}] [expr {[lindex $taps end] + 0.3}]
+    set busy [concat $riser_taps(ain) $riser_taps(aref) $riser_joins(ain)]
+    set join_y {}
+    foreach y [lreverse $taps] {
+        set clear 1
+        foreach b $busy {if {abs($b - $y) < 1.2} {set clear 0}}
+        if {$clear} {set join_y $y; break}
+    }
+    if {$join_y eq {}} {error "no clear height to join the MIM dummies to the shield"}
+    rect m4 $mim_vss_x [expr {$join_y - 0.3}] $shield_x [expr {$join_y + 0.3}]
+    via via3 $shield_x $join_y
+    lappend shield_taps $join_y
 }
-set low [lindex $riser_span(aref) 0]
-set high [lindex $riser_span(ain) 1]
+set ys [concat [lindex $track_at(ain) 0] [lindex $track_at(aref) 0] $shield_taps]
+set low [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
+set high [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
 rect m3 [expr {$shield_x - $riser_width / 2.0}] $low [expr {$shield_x + $riser_width / 2.0}] $high
-set tie_y [expr {$high - 1.5}]
+set tie_y [expr {[lindex $track_at(ain) 0] - 1.5}]
 via via2 $shield_x $tie_y
 strap vss m2 $shield_x $tie_y 0.34
 
