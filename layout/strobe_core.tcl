@@ -46,8 +46,6 @@ set mim_aref_vss 0
 
 # channel trunks: fixed tracks first, then the rest in this order
 set fixed_tracks {vss 0 sin 2 sref 4}
-# nets whose neighbouring tracks stay empty along their trunks
-set quiet_nets {}
 set trunk_nets {win wref cs dpa dpb pa pb sa sb cn outp outn vbpt vbps vbn vddh vdd}
 set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss win wref}
 
@@ -59,13 +57,15 @@ set block_gap 4.0
 set channel_gap 3.0
 set track_height 0.6
 set track_pitch 1.2
+# resistor tracks that leave an empty track between them and the next one in
+set spaced_nets {ain aref}
 # first metal from a resistor strip's end down to its track
 set stub_width 1.0
 # body line lifted off the pair's gate lines
 set body_lift 1.0
 # ain, vss shield and aref risers beside the pair
 set riser_width 0.4
-set riser_pitch 1.0
+set riser_pitch 2.0
 
 set output build/gds/strobe_core.gds
 
@@ -208,7 +208,7 @@ proc strap {net layer x y height {over {}}} {
 
 set local_nets {}
 proc res_array {type w l strips body nguard x_right y_top over} {
-    global track_height track_pitch channel_x local_nets stub_width
+    global track_height track_pitch channel_x local_nets stub_width spaced_nets
     set count [llength $strips]
     set dev [device $type w $w l $l nx $count n_guard $nguard guard 1 vias 1]
     lassign [dict get $dev bbox] bx0 by0 bx1 by1
@@ -221,8 +221,14 @@ proc res_array {type w l strips body nguard x_right y_top over} {
         if {[lsearch $north_nets [lindex $s 0]] < 0} {lappend north_nets [lindex $s 0]}
         if {[lsearch $south_nets [lindex $s 1]] < 0} {lappend south_nets [lindex $s 1]}
     }
-    set north_room [expr {0.6 + [llength $north_nets] * $track_pitch}]
-    set south_room [expr {0.6 + [llength $south_nets] * $track_pitch}]
+    set north_tracks [llength $north_nets]
+    set south_tracks [llength $south_nets]
+    foreach net $spaced_nets {
+        if {[lsearch $north_nets $net] > 0} {incr north_tracks}
+        if {[lsearch $south_nets $net] > 0} {incr south_tracks}
+    }
+    set north_room [expr {0.6 + $north_tracks * $track_pitch}]
+    set south_room [expr {0.6 + $south_tracks * $track_pitch}]
     set y [expr {$y_top - $north_room - $by1}]
     set placed [place $dev [lindex $type 0]_[incr ::instance_count] $x $y]
 
@@ -237,6 +243,7 @@ proc res_array {type w l strips body nguard x_right y_top over} {
         array unset track_y
         array unset track_x
         foreach net $nets {
+            if {$index > 0 && [lsearch $spaced_nets $net] >= 0} {incr index}
             set track_y($net) [expr {$ring_y + $sign * (0.9 + $index * $track_pitch)}]
             incr index
         }
@@ -472,7 +479,7 @@ set riser_taps(aref) {}
 set riser_joins(ain) {}
 set shield_taps {}
 
-# MIM array, two rows point-symmetric about the centre, so every role with an even count has its
+# MIM array, built as two rows point-symmetric about the centre, so every role with an even count has its
 # centroid there. Odd units are paired across the centre with each other; a ring of vss dummies
 # surrounds the array.
 set roles [list [list ain sin $mim_ain_sin] [list ain vss $mim_ain_vss] \
@@ -508,6 +515,13 @@ if {$columns > 0} {
     lappend lower {vss vss}
     set mim_rows [list $dummy_row $lower $upper $dummy_row]
 }
+# Turned a quarter so the array is as tall as the pair, and the two middle rows' units share a
+# row. A point-symmetric array stays point-symmetric.
+set turned {}
+for {set column 0} {$column < [llength [lindex $mim_rows 0]]} {incr column} {
+    lappend turned [lmap units $mim_rows {lindex $units $column}]
+}
+set mim_rows $turned
 
 # input attenuator, tap to the south
 set strips [divider_strips di_ sin ain south]
@@ -537,11 +551,11 @@ set mim_pitch_x [expr {$mx1 - $mx0 + 1.6}]
 set band [expr {2.0 + max([llength $top_nets], [llength $bottom_nets]) * $track_pitch}]
 set mim_pitch_y [expr {$my1 - $my0 + 2 * $band}]
 set row_count [llength $mim_rows]
-set array_left [expr {$riser_x(ain) - 2.0 - $columns * $mim_pitch_x}]
+set array_left [expr {$riser_x(ain) - 3.0 - $columns * $mim_pitch_x}]
 set y_base [expr {$y_top - $row_count * $mim_pitch_y}]
 set sin_x [expr {$array_left - 1.0}]
 set sin_taps {}
-set mim_vss_x [expr {$riser_x(ain) - 1.2}]
+set mim_vss_x [expr {$riser_x(ain) - 2.0}]
 set mim_vss_taps {}
 set row 0
 foreach units $mim_rows {
@@ -601,7 +615,8 @@ foreach units $mim_rows {
 }
 set mim_bottom $y_base
 if {$sin_taps ne {}} {
-    lassign $sin_track sy
+    lassign $sin_track sy sx0 sx1
+    rect m2 [expr {min($sx0, $sin_x - 0.45)}] [expr {$sy - $track_height / 2.0}] $sx0 [expr {$sy + $track_height / 2.0}]
     via via2 $sin_x $sy
     rect m3 [expr {$sin_x - $riser_width / 2.0}] [expr {[tcl::mathfunc::min {*}$sin_taps] - 0.17}] \
         [expr {$sin_x + $riser_width / 2.0}] [expr {$sy + 0.17}]
@@ -757,15 +772,6 @@ proc take_track {net track} {
 }
 foreach {net track} $fixed_tracks {
     if {[info exists trunk_low($net)]} {take_track $net $track}
-}
-foreach net $quiet_nets {
-    if {![info exists trunk_low($net)]} continue
-    set track [dict get $fixed_tracks $net]
-    foreach side {-1 1} {
-        if {$track + $side >= 0} {
-            lappend track_spans([expr {$track + $side}]) [list $trunk_low($net) $trunk_high($net)]
-        }
-    }
 }
 foreach net $trunk_nets {
     if {![info exists trunk_low($net)] || [info exists trunk_x($net)]} continue
