@@ -63,6 +63,11 @@ set spaced_nets {ain aref}
 set stub_width 1.0
 # body line lifted off the pair's gate lines
 set body_lift 1.0
+# gap between the tail's and bleeds' devices and rows
+set tail_gap 2.5
+# preamp nets joined on m3 just east of their rows instead of in the channel
+set strap_nets {cs dpa dpb}
+set strap_pitch 1.2
 # ain, vss shield and aref risers beside the pair
 set riser_width 0.4
 set riser_pitch 2.0
@@ -423,6 +428,11 @@ proc mos_row {devices right_edge over {lift 0}} {
     set index 0
     foreach line [lsort -real -index 1 $lines] {
         lassign $line net y h x0
+        if {[info exists ::strap_x($net)]} {
+            rect m2 $x0 [expr {$y - $h / 2.0}] [expr {$::strap_x($net) + 0.45}] [expr {$y + $h / 2.0}]
+            lappend ::strap_taps($net) $y
+            continue
+        }
         set x1 [expr {$right_edge - $index * $step}]
         rect m2 $x0 [expr {$y - $h / 2.0}] $x1 [expr {$y + $h / 2.0}]
         strap $net m2 $x1 $y $h $over
@@ -476,6 +486,12 @@ set shield_x [expr {$riser_x(aref) - $riser_pitch}]
 set riser_x(ain) [expr {$shield_x - $riser_pitch}]
 set riser_taps(ain) {}
 set riser_taps(aref) {}
+set index 0
+foreach net $strap_nets {
+    set strap_x($net) [expr {$x_right - 0.6 - $index * $strap_pitch}]
+    set strap_taps($net) {}
+    incr index
+}
 set riser_joins(ain) {}
 set shield_taps {}
 
@@ -652,6 +668,36 @@ foreach pattern $pair_rows {
     set y_top [expr {$y_top - $height - 2.5}]
     incr row_index
 }
+
+# tail row under the pair, then the bleeds, all against the local straps
+set height [height_of $tail]
+set cy [expr {$y_top - $height / 2.0}]
+set step [expr {[width_of $tail] + $tail_gap}]
+set x [expr {$x_right - 3.0 - 4 * $step + $step / 2.0}]
+if {$x - $step / 2.0 < $riser_x(aref) + 0.6} {error "tail row runs into the risers"}
+set devices {}
+for {set k 1} {$k <= 4} {incr k} {
+    lappend devices [list XMT$k $tail $x $cy 0 vddh cs vbpt vddh]
+    set x [expr {$x + $step}]
+}
+mos_row $devices $x_right {}
+set y_top [expr {$y_top - $height - $tail_gap}]
+
+set height [height_of $bleed]
+set cy [expr {$y_top - $height / 2.0}]
+set step [expr {[width_of $bleed] + $tail_gap}]
+set x [expr {$x_right - 3.0 - 2 * $step + $step / 2.0}]
+mos_row [list [list XMBA $bleed $x $cy 0 vddh dpa vbpt vddh] \
+              [list XMBB $bleed [expr {$x + $step}] $cy 0 vddh dpb vbpt vddh]] $x_right {}
+set y_top [expr {$y_top - $height}]
+
+# local straps
+foreach net $strap_nets {
+    set x $strap_x($net)
+    set taps [lsort -real $strap_taps($net)]
+    foreach y $taps {via via2 $x $y}
+    rect m3 [expr {$x - $riser_width / 2.0}] [expr {[lindex $taps 0] - 0.17}] [expr {$x + $riser_width / 2.0}] [expr {[lindex $taps end] + 0.17}]
+}
 set y_top [expr {min($y_top, $mim_bottom) - $block_gap}]
 
 # reference attenuator, 1.25 times the input's length, tap to the north
@@ -695,23 +741,6 @@ rect m3 [expr {$shield_x - $riser_width / 2.0}] $low [expr {$shield_x + $riser_w
 set tie_y [expr {[lindex $track_at(ain) 0] - 1.5}]
 via via2 $shield_x $tie_y
 strap vss m2 $shield_x $tie_y 0.34
-
-# tail and bleeds
-set height [height_of $tail]
-set cy [expr {$y_top - $height / 2.0}]
-set step [expr {[width_of $tail] + 2.5}]
-set devices {}
-set x [expr {$x_right - 3.0 - 4 * $step + $step / 2.0}]
-for {set k 1} {$k <= 4} {incr k} {
-    lappend devices [list XMT$k $tail $x $cy 0 vddh cs vbpt vddh]
-    set x [expr {$x + $step}]
-}
-mos_row $devices $x_right {}
-set tail_left [expr {$x_right - 3.0 - 4 * $step}]
-set bx [expr {$tail_left - 9.0 - [width_of $bleed] / 2.0}]
-mos_row [list [list XMBA $bleed [expr {$bx - [width_of $bleed] - 2.5}] $cy 0 vddh dpa vbpt vddh] \
-              [list XMBB $bleed $bx $cy 0 vddh dpb vbpt vddh]] [expr {$tail_left - 1.5}] m4
-set y_top [expr {$y_top - $height - $block_gap - 2.0}]
 
 # cascode loads on the substrate, mirrored, dummies at the ends
 set strips {{vss vss} {pa vss} {pb vss} {pb vss} {pa vss} {vss vss}}
