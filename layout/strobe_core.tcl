@@ -46,7 +46,7 @@ set mim_aref_vss 0
 
 # channel trunks: fixed tracks first, then the rest in this order
 set fixed_tracks {vss 0 sin 2 sref 4}
-set trunk_nets {win wref cs dpa dpb pa pb sa sb cn outp outn vbpt vbps vbn vddh vdd}
+set trunk_nets {win wref pa pb outp outn vbpt vbps vbn vddh vdd}
 set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss win wref}
 
 # spacing
@@ -65,7 +65,7 @@ set stub_width 1.0
 set body_lift 1.0
 # gap between the tail's and bleeds' devices and rows
 set tail_gap 2.5
-# preamp nets joined on m3 just east of their rows instead of in the channel
+# preamp nets joined on m3 just east of their rows instead of in the channel (sa, sb and cn too)
 set strap_nets {cs dpa dpb}
 set strap_pitch 1.2
 # ain, vss shield and aref risers beside the pair
@@ -440,6 +440,17 @@ proc mos_row {devices right_edge over {lift 0}} {
     }
 }
 
+# m3 straps joining the taps that mos_row left for each net
+proc draw_straps {nets} {
+    global strap_x strap_taps riser_width
+    foreach net $nets {
+        set x $strap_x($net)
+        set taps [lsort -real $strap_taps($net)]
+        foreach y $taps {via via2 $x $y}
+        rect m3 [expr {$x - $riser_width / 2.0}] [expr {[lindex $taps 0] - 0.17}] [expr {$x + $riser_width / 2.0}] [expr {[lindex $taps end] + 0.17}]
+    }
+}
+
 # --------------------------------------------------------------------------
 # drawing
 
@@ -691,13 +702,7 @@ mos_row [list [list XMBA $bleed $x $cy 0 vddh dpa vbpt vddh] \
               [list XMBB $bleed [expr {$x + $step}] $cy 0 vddh dpb vbpt vddh]] $x_right {}
 set y_top [expr {$y_top - $height}]
 
-# local straps
-foreach net $strap_nets {
-    set x $strap_x($net)
-    set taps [lsort -real $strap_taps($net)]
-    foreach y $taps {via via2 $x $y}
-    rect m3 [expr {$x - $riser_width / 2.0}] [expr {[lindex $taps 0] - 0.17}] [expr {$x + $riser_width / 2.0}] [expr {[lindex $taps end] + 0.17}]
-}
+draw_straps $strap_nets
 set y_top [expr {min($y_top, $mim_bottom) - $block_gap}]
 
 # reference attenuator, 1.25 times the input's length, tap to the north
@@ -753,26 +758,30 @@ set source [mos sky130_fd_pr__pfet_01v8 [expr {double($source_w) / $source_nf}] 
 set stage [mos sky130_fd_pr__nfet_01v8 [expr {double($stage_w) / $stage_nf}] $stage_l $stage_nf]
 set ntail [mos sky130_fd_pr__nfet_01v8 $ntail_w $ntail_l $ntail_count]
 
-# side B below side A, mirrored about the horizontal axis between them, both against the channel
-proc mirrored_pair {dev name_a name_b y nets_a nets_b gap right} {
-    set half [expr {[height_of $dev] / 2.0 + $gap / 2.0}]
-    set x [expr {$right - 3.0 - [width_of $dev] / 2.0}]
-    mos_row [list [list $name_a $dev $x [expr {$y + $half}] 0 {*}$nets_a]] $right {}
-    mos_row [list [list $name_b $dev $x [expr {$y - $half}] v {*}$nets_b]] $right {}
+# Side A above the stage tail and side B below it, mirrored about the tail's axis, so sa, sb and
+# cn each join neighbouring rows.
+set rows [list \
+    [list $source XMIA 0 {vdd sa vbps vdd}] \
+    [list $shift XMSA 0 {sa vss pa sa}] \
+    [list $stage XMNA 0 {cn outp sa vss}] \
+    [list $ntail XMNT 0 {vss cn vbn vss}] \
+    [list $stage XMNB v {cn outn sb vss}] \
+    [list $shift XMSB v {sb vss pb sb}] \
+    [list $source XMIB v {vdd sb vbps vdd}]]
+foreach net {sa sb} {
+    set strap_x($net) [expr {$x_right - 0.6}]
+    set strap_taps($net) {}
 }
-
-foreach {dev name_a name_b nets_a nets_b} [list \
-        $shift XMSA XMSB {sa vss pa sa} {sb vss pb sb} \
-        $source XMIA XMIB {vdd sa vbps vdd} {vdd sb vbps vdd} \
-        $stage XMNA XMNB {cn outp sa vss} {cn outn sb vss}] {
-    set cy [expr {$y_top - [height_of $dev] - 1.5}]
-    mirrored_pair $dev $name_a $name_b $cy $nets_a $nets_b 3.0 $x_right
-    set y_top [expr {$y_top - 2 * [height_of $dev] - 3.0 - 2.5}]
+set strap_x(cn) [expr {$x_right - 0.6 - $strap_pitch}]
+set strap_taps(cn) {}
+foreach row $rows {
+    lassign $row dev name flip nets
+    set cy [expr {$y_top - [height_of $dev] / 2.0}]
+    mos_row [list [list $name $dev [expr {$x_right - 3.0 - [width_of $dev] / 2.0}] $cy $flip {*}$nets]] $x_right {}
+    set y_top [expr {$y_top - [height_of $dev] - 2.5}]
 }
-
-set cy [expr {$y_top - [height_of $ntail] / 2.0}]
-mos_row [list [list XMNT $ntail [expr {$x_right - 3.0 - [width_of $ntail] / 2.0}] $cy 0 vss cn vbn vss]] $x_right {}
-set y_top [expr {$y_top - [height_of $ntail] - $block_gap}]
+draw_straps {sa sb cn}
+set y_top [expr {$y_top + 2.5 - $block_gap}]
 
 # stage loads
 set strips {{vss vss} {vdd outp} {vdd outn} {vdd outn} {vdd outp} {vss vss}}
