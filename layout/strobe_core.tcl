@@ -47,10 +47,13 @@ set mim_aref_vss 0
 # channel trunks: fixed tracks first, then the rest in this order
 set fixed_tracks {vss 0 sin 2 sref 4}
 set trunk_nets {win wref pa pb outp outn vbpt vbps vbn vddh vdd}
+# trunks that keep the tracks either side of them empty
+set quiet_trunks {pa pb}
 set ports {sin sref outp outn vbpt vbps vbn vddh vdd vss win wref}
 
 # spacing
 set trunk_width 0.8
+set quiet_trunk_width 0.4
 set trunk_pitch 1.6
 set track_clearance 3.0
 set block_gap 4.0
@@ -58,7 +61,7 @@ set channel_gap 3.0
 set track_height 0.6
 set track_pitch 1.2
 # resistor tracks that leave an empty track between them and the next one in
-set spaced_nets {ain aref}
+set spaced_nets {ain aref pa pb}
 # first metal from a resistor strip's end down to its track
 set stub_width 1.0
 # body line lifted off the pair's gate lines
@@ -811,18 +814,31 @@ proc take_track {net track} {
 foreach {net track} $fixed_tracks {
     if {[info exists trunk_low($net)]} {take_track $net $track}
 }
+proc track_free {net track} {
+    global track_spans trunk_low trunk_high track_clearance
+    if {$track < 0 || ![info exists track_spans($track)]} {return 1}
+    foreach interval $track_spans($track) {
+        lassign $interval low high
+        if {$trunk_low($net) < $high + $track_clearance && $trunk_high($net) > $low - $track_clearance} {return 0}
+    }
+    return 1
+}
+# quiet trunks first, each with its neighbouring tracks held empty over its span
+foreach net $quiet_trunks {
+    if {![info exists trunk_low($net)]} continue
+    for {set track 0} {1} {incr track} {
+        if {[track_free $net $track] && [track_free $net [expr {$track - 1}]] && [track_free $net [expr {$track + 1}]]} break
+    }
+    take_track $net $track
+    foreach side {-1 1} {
+        if {$track + $side >= 0} {
+            lappend track_spans([expr {$track + $side}]) [list $trunk_low($net) $trunk_high($net)]
+        }
+    }
+}
 foreach net $trunk_nets {
     if {![info exists trunk_low($net)] || [info exists trunk_x($net)]} continue
-    for {set track 0} {1} {incr track} {
-        set free 1
-        if {[info exists track_spans($track)]} {
-            foreach interval $track_spans($track) {
-                lassign $interval low high
-                if {$trunk_low($net) < $high + $track_clearance && $trunk_high($net) > $low - $track_clearance} {set free 0}
-            }
-        }
-        if {$free} break
-    }
+    for {set track 0} {![track_free $net $track]} {incr track} {}
     take_track $net $track
 }
 foreach p $pins {
@@ -837,7 +853,8 @@ foreach net $channel_nets {
     set tx $trunk_x($net)
     set low [expr {$trunk_low($net) - 0.5}]
     set high [expr {$trunk_high($net) + 0.5}]
-    rect m3 [expr {$tx - $trunk_width / 2.0}] $low [expr {$tx + $trunk_width / 2.0}] $high
+    set width [expr {[lsearch $quiet_trunks $net] >= 0 ? $quiet_trunk_width : $trunk_width}]
+    rect m3 [expr {$tx - $width / 2.0}] $low [expr {$tx + $width / 2.0}] $high
     if {[lsearch $ports $net] >= 0} {
         box values [grid [expr {$tx - 0.2}]] [grid [expr {$high - 1.0}]] [grid [expr {$tx + 0.2}]] [grid [expr {$high - 0.6}]]
         label $net n m3
