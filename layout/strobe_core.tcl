@@ -772,10 +772,10 @@ set rows [list \
     [list $shift XMSB v {sb vss pb sb}] \
     [list $source XMIB v {vdd sb vbps vdd}]]
 foreach net {sa sb} {
-    set strap_x($net) [expr {$x_right - 0.6}]
+    set strap_x($net) [expr {$x_right - 0.6 - $strap_pitch}]
     set strap_taps($net) {}
 }
-set strap_x(cn) [expr {$x_right - 0.6 - $strap_pitch}]
+set strap_x(cn) [expr {$x_right - 0.6}]
 set strap_taps(cn) {}
 foreach row $rows {
     lassign $row dev name flip nets
