@@ -68,7 +68,7 @@ set stub_width 1.0
 set body_lift 1.0
 # gap between the tail's and bleeds' devices and rows
 set tail_gap 2.5
-# preamp nets joined on m3 just east of their rows instead of in the channel (sa, sb and cn too)
+# nets joined on m3 just east of their rows, not in the channel (sa, sb and cn are set at the 1.8 V rows)
 set strap_nets {cs dpa dpb}
 set strap_pitch 1.2
 # ain, vss shield and aref risers beside the pair
@@ -509,9 +509,9 @@ foreach net $strap_nets {
 set riser_joins(ain) {}
 set shield_taps {}
 
-# MIM array, built as two rows point-symmetric about the centre, so every role with an even count has its
-# centroid there. Odd units are paired across the centre with each other; a ring of vss dummies
-# surrounds the array.
+# MIM array, built as two rows point-symmetric about the centre, so every role with an even count
+# has its centroid there. Odd units are paired across the centre with each other; a ring of vss
+# dummies surrounds the array.
 set roles [list [list ain sin $mim_ain_sin] [list ain vss $mim_ain_vss] \
     [list aref sref $mim_aref_sref] [list aref vss $mim_aref_vss]]
 set pairs {}
