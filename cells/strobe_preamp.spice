@@ -11,16 +11,17 @@ XMT4 cs vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6.0 as=10.0
 
 * input pair, four strips a side for the ABBA layout, body on vddh: with the body on cs an off device
 * accumulates, and its whole gate capacitance then couples cs steps onto its input
-* W*L = 97.5 um^2 a side: in a 30-sample breakdown at 2.8 V the pair (65 um^2) gave 4.2 of the 6.3 mV
-* of offset sigma at the pin; 1.5 times the area takes it toward 3.4 mV for about 45 fF more at each tap
-XMPA1 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=48.75 l=0.5 nf=3 ad=14.7 as=24.5 pd=60 ps=99
-XMPA2 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=48.75 l=0.5 nf=3 ad=14.7 as=24.5 pd=60 ps=99
-XMPA3 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=48.75 l=0.5 nf=3 ad=14.7 as=24.5 pd=60 ps=99
-XMPA4 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=48.75 l=0.5 nf=3 ad=14.7 as=24.5 pd=60 ps=99
-XMPB1 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=48.75 l=0.5 nf=3 ad=14.7 as=24.5 pd=60 ps=99
-XMPB2 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=48.75 l=0.5 nf=3 ad=14.7 as=24.5 pd=60 ps=99
-XMPB3 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=48.75 l=0.5 nf=3 ad=14.7 as=24.5 pd=60 ps=99
-XMPB4 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=48.75 l=0.5 nf=3 ad=14.7 as=24.5 pd=60 ps=99
+* W*L = 65 um^2 a side, about 4.2 mV of the offset sigma at the pin: 1.5 times the area would take it
+* toward 3.4 mV, but its gate charge and capacitance at the taps raised the settling residue at tt
+* from 1.7 to 15 mV (schematic), and to 33 mV on the drawn core
+XMPA1 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA2 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA3 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPA4 dpa inp cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB1 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB2 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB3 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
+XMPB4 dpb inn cs vddh sky130_fd_pr__pfet_g5v0d10v5 w=32.5 l=0.5 nf=2 ad=9.8 as=16.3 pd=40 ps=66
 
 * bleeds, 50 uA into each cascode source: they keep an off side's cascode conducting, so its source
 * node stays near its operating level instead of collapsing by 0.8 V and holding the recovery for 0.35 ns
