@@ -152,16 +152,70 @@ difference fails. The number of such steps is printed as
 Dispersion run time
 -------------------
 
-Each edge bisects inside one ngspice process (15 transient runs an edge, 18
-edges, two processes at a time). The first cut took 4 min 12 s at tt with a
-2 ps step limit (``signoff sim signoff/strobe.toml dispersion --corner tt``).
+Each edge first bisected inside one ngspice process (15 transient runs an
+edge, 18 edges, two processes at a time). The first cut took 4 min 12 s at tt
+with a 2 ps step limit (``signoff sim signoff/strobe.toml dispersion --corner tt``).
 With the 1 ps limit now used, the whole CI run's spec check took 1144 s on
 8 cores with all benches and corners sharing them.
 
 The strobe train below made each transient run about twice as long (the edge
-now starts 7.5 ns in, against 2.5 ns) and adds four latch transitions before
+started 7.5 ns in, against 2.5 ns) and added four latch transitions before
 the bisected strobe. The same command took 25 min 13 s at tt, so the bench now
 has a 60 minute time-out in place of signoff's default of 30.
+
+With the drawn core an edge costs between two and three times as much again,
+so we cut
+the work an edge does without moving its flip:
+
+- One earlier strobe, exactly 2.5 ns before the bisected one, in place of two.
+- The source crosses the trip point 2.75 ns in for every edge, so the earlier
+  strobe of the earliest bracket point falls 0.25 ns after time zero. The
+  operating point already holds the start level, so a longer settle adds
+  nothing.
+- The bracket is 0 to 1000 ps from the source crossing. With 2^12 quanta it
+  keeps the 0.244 ps grid of the old -500 to 1500 ps bracket, so both searches
+  end in the same cell when the decisions agree.
+- A coarse search with a 2 ps step limit runs both bracket ends and 8 steps to
+  a 3.9 ps cell. A fine search with the 1 ps limit then bisects 32 quanta
+  centred on that cell in 5 steps, and fails if it ends against either side.
+  That is 15 runs of about 4.2 ns, against 15 runs of up to 12 ns.
+
+We compared the two codes edge by edge. ``signoff sim signoff/strobe.toml
+dispersion --corner tt -j 2`` (and ``--corner ss_hot``) was stopped once its
+trip search had finished, and a scratch script called ``measure_edge`` of the
+old and the new ``strobe/dispersion.py`` on one edge a process, with the
+header, netlist and trip point of that run folder and the bench's follower
+probes and bias lines. The times are the CPU time of the ngspice processes of
+one edge.
+
+=========  =============  ==========  =========  ==========  =========
+corner     edge           old delay   old CPU    new delay   new CPU
+=========  =============  ==========  =========  ==========  =========
+tt         f_3p0ns_0p2v   520.630 ps  496 s      520.630 ps  136 s
+tt         r_0p5ns_3p0v   427.124 ps  427 s      427.124 ps  143 s
+tt         f_1p0ns_1p0v   475.708 ps  309 s      475.708 ps  161 s
+ss_hot     f_3p0ns_0p2v   591.431 ps  (failed)   591.431 ps  165 s
+ss_hot     r_0p5ns_3p0v   489.624 ps  404 s      489.624 ps  161 s
+=========  =============  ==========  =========  ==========  =========
+
+The old code failed f_3p0ns_0p2v at ss_hot. Its bisection finished, but
+ngspice reported "timestep too small" at the very end of the late bracket
+end's run (11.87 ns, the read-out of a strobe 1500 ps after the crossing), and
+any such line fails the edge. The delay in the table is the one its own runs
+bisected to. The new bracket ends 500 ps earlier and the run is 7 ns shorter.
+
+Every edge compared ended in the same 0.244 ps cell. At tt the three edges
+took 146 s on average against 411 s, so one corner (18 edges and the trip
+search, which is unchanged at 2.4 min) comes to about 46 CPU minutes against
+about 126, or 23 and 63 minutes on two processes. These figures are
+extrapolated from the edges above. No whole corner was run with either code,
+and the other 15 edges at tt and 16 at ss_hot were not compared.
+
+We also ran a single search with the 2 ps limit throughout, from a scratch
+script, on f_3p0ns_0p2v and r_0p5ns_3p0v at both corners. It costs about
+100 s an edge and found the same cell as the old code on three of the four,
+but it put r_0p5ns_3p0v at ss_hot one quantum early (489.380 ps), so the fine
+search keeps the 1 ps limit.
 
 Dispersion under a 400 MHz strobe train
 ---------------------------------------
@@ -169,13 +223,19 @@ Dispersion under a 400 MHz strobe train
 The first dispersion run strobed once after a long track phase. In use the
 master has latched the previous bit 2.5 ns earlier, and a latch that carries
 part of that decision into the next track phase moves rising and falling
-edges apart, which a lone strobe never shows. Each edge deck now runs two
-earlier strobes at 400 MHz and 50 % duty, the last one exactly one period
-before the bisected strobe, and the train moves with it. Both earlier strobes
-see the edge's start level, so the master enters its last track phase decided
+edges apart, which a lone strobe never shows. Each edge deck therefore runs
+an earlier strobe at 400 MHz and 50 % duty, exactly one period before the
+bisected strobe, and it moves with the bisected strobe. The earlier strobe
+sees the edge's start level, so the master enters its last track phase decided
 against the coming edge. The trip search still strobes once at a DC level,
 as the offset bench does, because a train at a DC level next to the trip
 point would leave each earlier decision metastable.
+
+The train first had two earlier strobes. The one 5 ns before the bisected
+strobe only repeats the decision that the operating point already holds, and
+the delays did not move without it on the edges we compared (see the run time
+note above).
+The results that follow were taken with two.
 
 At tt (schematic) the dispersion went from 64.0 ps to 67.4 ps. We ran the
 four extreme edges again with ``--earlier-strobes 0`` to see what the train

@@ -6,9 +6,14 @@ source waveform crosses the trip point, and the dispersion is the spread of thes
 the instant at which STBP crosses STBN, and the decision is the sign of QP - QN 1 ns later.
 
 In use the master has decided 2.5 ns earlier, so each edge deck runs STBP and STBN at 400 MHz (50 % duty)
-for two strobes before the bisected one, the last exactly one period before it. The train moves with the
-bisected strobe, and the edge starts late enough for the earliest strobe to see the settled start level.
-The trip search strobes once after a long track phase, at a DC level, as the offset bench does.
+with one strobe exactly one period before the bisected one, and this earlier strobe moves with it. The
+source crosses the trip point at the same instant in every edge deck, so that the earlier strobe of the
+earliest bracket point falls a short settle after time zero. The trip search strobes once after a long
+track phase, at a DC level, as the offset bench does.
+
+Each edge is searched twice. A coarse bisection with a 2 ps step limit checks both ends of the bracket and
+narrows the flip to 16 quanta. A fine bisection with a 1 ps step limit then covers twice that width around
+the coarse cell, on the same time grid, and must not end against either side of its own bracket.
 
 An edge is named DIR_RATEns_SWINGv, for example r_0p5ns_3p0v: rising, 0.5 ns from 10 to 90 %, 3.0 V swing
 centred on 1.5 V. The figures printed on stdout are these.
@@ -51,7 +56,7 @@ STROBE_HIGH = -0.38
 STROBE_LOW = -0.98
 STROBE_EDGE = 100e-12
 STROBE_PERIOD = 2.5e-9
-EARLIER_STROBES = 2
+EARLIER_STROBES = 1
 READ_DELAY = 1e-9
 DECISION_MIN = 0.1
 
@@ -60,14 +65,20 @@ VREF_OHMS = 1e3
 LOAD_FARADS = 20e-15
 IBIAS_AMPS = 100e-6
 
-SETTLE = 2e-9
+TRIP_SETTLE = 2e-9
+# The operating point already holds the edge's start level, so the first strobe needs no long settle.
+SETTLE = 0.25e-9
 TRIP_SPAN = 0.1
 TRIP_RESOLUTION = 0.05e-3
 TIME_RESOLUTION = 0.25e-12
-BRACKET = (-500e-12, 1500e-12)
+# With 2**12 quanta this bracket keeps the 0.244 ps grid of the earlier -500 to 1500 ps bracket.
+BRACKET = (0.0, 1000e-12)
 TRAN_STEP = 1e-12
-# A 2 ps limit let one edge at ss_hot stop on "timestep too small" in a latch's internal node.
+# Under the trapezoidal rule a 2 ps limit let one edge at ss_hot stop on "timestep too small" in a latch's
+# internal node. The coarse search uses 2 ps with Gear, and the fine search keeps 1 ps.
 MAX_STEP = 1e-12
+COARSE_STEP = 2e-12
+COARSE_CELL = 16
 
 # ngspice substitutes $&vector with six significant digits, so tran may stop a few fs short of the exact
 # read-out time. A run may end this much early, or 10 ppm of its length if that is more.
@@ -153,9 +164,13 @@ def all_edges():
     return [Edge(d, rate, swing) for rate in RATES for swing in SWINGS for d in ("r", "f")]
 
 
-def edge_start(bracket=BRACKET, earlier=EARLIER_STROBES):
-    """Start of the source edge: the earliest strobe of the earliest train falls SETTLE after time zero."""
-    return SETTLE + earlier * STROBE_PERIOD + max(0.0, -bracket[0])
+def edge_start(lead, bracket=BRACKET, earlier=EARLIER_STROBES):
+    """Start of a source edge that takes lead to reach the trip point.
+
+    The earliest strobe of the earliest bracket point falls SETTLE after time zero, unless the edge would
+    then start before SETTLE.
+    """
+    return max(SETTLE, SETTLE + earlier * STROBE_PERIOD - bracket[0] - lead)
 
 
 # arithmetic
@@ -291,13 +306,15 @@ class Bisection:
     weak: int = 0
 
 
-def replay(output, steps, where, span="of the search", tolerance=END_TOLERANCE):
-    """Check the runs of one control loop against the bisection it should have made."""
+def replay(output, steps, where, span="of the search", tolerance=END_TOLERANCE, first=None):
+    """Check the runs of one control loop against the bisection it should have made.
+
+    Given first, the decision at the low end, the loop runs no bracket ends.
+    """
     low, high = 0, 2**steps
-    first = None
     least = math.inf
     weak = 0
-    expected = list(range(-2, steps))
+    expected = list(range(-2 if first is None else 0, steps))
     for position, run in enumerate(output.runs):
         if position >= len(expected) or run.index != expected[position]:
             raise DispersionError(f"{where}: ngspice reported run {run.index} out of order")
@@ -394,16 +411,21 @@ def bench_lines(vdd, vddh, vin_source, strobe, earlier=0):
     ]
 
 
-def control_lines(steps, stop, stop_step, probes=(), bias_lines=()):
-    """A .control loop that runs both ends of the bracket, then bisects on the integer dispersion_k."""
+def control_lines(steps, stop, stop_step, probes=(), bias_lines=(), max_step=MAX_STEP, first=None):
+    """A .control loop that runs both ends of the bracket, then bisects on the integer dispersion_k.
+
+    Given first, the decision at the low end, it skips the bracket ends.
+    """
     saves = ["v(qp)", "v(qn)", *probes, *(f"v({net})" for net in bias_lines)]
     scalars = ["low", "high", "k", "first", "up", "index", "last", "difference", "short", "stop", "follower",
                "bias_low", "bias_high"]
     lines = [".control", "set num_threads=1"]
     lines += [f"let disp_{name} = 0" for name in scalars]
+    if first is not None:
+        lines.append(f"let disp_first = {1 if first > 0 else 0}")
     lines += [
         f"let disp_high = {2**steps}",
-        "let disp_index = -2",
+        f"let disp_index = {-2 if first is None else 0}",
         f"while disp_index lt {steps}",
         "  if disp_index eq -2",
         "    let disp_k = disp_low",
@@ -419,7 +441,7 @@ def control_lines(steps, stop, stop_step, probes=(), bias_lines=()):
         "  delete all",
         "  save " + " ".join(saves),
         f"  let disp_stop = {_spice_number(stop)} + disp_k*{_spice_number(stop_step)}",
-        f"  tran {_spice_number(TRAN_STEP)} $&disp_stop 0 {_spice_number(MAX_STEP)}",
+        f"  tran {_spice_number(TRAN_STEP)} $&disp_stop 0 {_spice_number(max_step)}",
         "  let disp_last = length(time) - 1",
         "  let disp_difference = v(qp)[disp_last] - v(qn)[disp_last]",
         "  let disp_short = (disp_stop - time[disp_last])*1e15",
@@ -491,6 +513,7 @@ class Setup:
     probes: tuple = ()
     bias_lines: tuple = ()
     earlier: int = EARLIER_STROBES
+    coarse_cell: int = COARSE_CELL
 
 
 @dataclass
@@ -545,8 +568,8 @@ def find_trip(setup):
         raise DispersionError("the trip search span is too wide for its resolution")
     quantum = width / 2**steps
     level = f"{{{_spice_number(low)} + dispersion_k*{_spice_number(quantum)}}}"
-    bench = bench_lines(setup.vdd, setup.vddh, f"dc {level}", _spice_number(SETTLE))
-    control = control_lines(steps, SETTLE + READ_DELAY, 0.0)
+    bench = bench_lines(setup.vdd, setup.vddh, f"dc {level}", _spice_number(TRIP_SETTLE))
+    control = control_lines(steps, TRIP_SETTLE + READ_DELAY, 0.0)
     text = deck_text("nelda-strobe dispersion, trip point", setup.sources, [("dispersion_k", "0")], bench, control)
     output = run_ngspice(setup, "dispersion_trip", text, "trip search")
     span = f"{low:g} V to {low + width:g} V"
@@ -554,10 +577,34 @@ def find_trip(setup):
     return Trip(low + (result.low + result.high) / 2 * quantum, result.first, result.runs)
 
 
+def fine_window(low, cell):
+    """Fine bracket in quanta of the full grid, twice the coarse cell that starts at quantum low."""
+    return low - cell // 2, low + cell + cell // 2
+
+
+def search(setup, edge, stem, source, first, quantum, steps, max_step, span, decided=None):
+    """One bisection of the strobe time in its own ngspice process, from first in steps of quantum."""
+    strobe = f"({_spice_number(first)} + dispersion_k*{_spice_number(quantum)})"
+    bench = bench_lines(setup.vdd, setup.vddh, source, strobe, setup.earlier)
+    control = control_lines(steps, first + READ_DELAY, quantum, setup.probes, setup.bias_lines, max_step, decided)
+    title = f"nelda-strobe dispersion, edge {edge.name}"
+    text = deck_text(title, setup.sources, [("dispersion_k", "0")], bench, control)
+    output = run_ngspice(setup, stem, text, f"edge {edge.name}")
+    width = quantum * 2**steps
+    tolerance = max(END_TOLERANCE, 1e-5 * (first + width + READ_DELAY))
+    result = replay(output, steps, f"edge {edge.name}", span, tolerance, decided)
+    if setup.probes and len(output.follower) != result.runs:
+        raise DispersionError(f"edge {edge.name}: follower probes missing from some runs")
+    for number, net in enumerate(setup.bias_lines):
+        if sum(key[1] == number for key in output.bias) != result.runs:
+            raise DispersionError(f"edge {edge.name}: bias line {net} missing from some runs")
+    return output, result
+
+
 def measure_edge(setup, edge, trip):
-    start = edge_start(setup.bracket, setup.earlier)
-    points = edge.pwl(start)
     try:
+        lead = pwl_crossing(edge.pwl(0.0), trip.level)
+        points = edge.pwl(edge_start(lead, setup.bracket, setup.earlier))
         cross = pwl_crossing(points, trip.level)
     except DispersionError as error:
         raise DispersionError(f"edge {edge.name}: {error}") from None
@@ -567,16 +614,16 @@ def measure_edge(setup, edge, trip):
         raise DispersionError("the strobe bracket is too wide for its resolution")
     quantum = width / 2**steps
     first = cross + setup.bracket[0]
-    strobe = f"({_spice_number(first)} + dispersion_k*{_spice_number(quantum)})"
     source = "pwl(" + " ".join(f"{_spice_number(t)} {_spice_number(v)}" for t, v in points) + ")"
-    bench = bench_lines(setup.vdd, setup.vddh, source, strobe, setup.earlier)
-    control = control_lines(steps, first + READ_DELAY, quantum, setup.probes, setup.bias_lines)
-    title = f"nelda-strobe dispersion, edge {edge.name}"
-    text = deck_text(title, setup.sources, [("dispersion_k", "0")], bench, control)
-    output = run_ngspice(setup, f"dispersion_{edge.name}", text, f"edge {edge.name}")
     span = f"{setup.bracket[0] * 1e12:g} ps to {setup.bracket[1] * 1e12:g} ps from the source crossing"
-    tolerance = max(END_TOLERANCE, 1e-5 * (first + width + READ_DELAY))
-    result = replay(output, steps, f"edge {edge.name}", span, tolerance)
+    stem = f"dispersion_{edge.name}"
+
+    cell = setup.coarse_cell
+    coarse_steps = steps - int(math.log2(cell)) if cell > 1 else 0
+    if coarse_steps > 0:
+        output, result = search(setup, edge, stem, source, first, quantum * cell, coarse_steps, COARSE_STEP, span)
+    else:
+        output, result = search(setup, edge, stem, source, first, quantum, steps, MAX_STEP, span)
 
     # The early end sees the settled start level, so it must decide as the trip search did there.
     expected = trip.low_decision if edge.rising else -trip.low_decision
@@ -586,16 +633,34 @@ def measure_edge(setup, edge, trip):
             f"but a DC level of {edge.start_v:g} V decides {expected:+d}"
         )
 
-    flip = first + (result.low + result.high) / 2 * quantum
-    measured = EdgeResult(edge, cross, flip, result.runs, result.least, result.weak)
+    outputs = [output]
+    runs, weak = result.runs, result.weak
+    if coarse_steps > 0:
+        low, high = fine_window(result.low * cell, cell)
+        fine_steps = int(math.log2(high - low))
+        fine_first = first + low * quantum
+        fine_span = f"{(fine_first - cross) * 1e12:.3f} ps to {(first + high * quantum - cross) * 1e12:.3f} ps"
+        output, result = search(setup, edge, f"{stem}_fine", source, fine_first, quantum, fine_steps, MAX_STEP,
+                                fine_span, decided=result.first)
+        if result.low == 0 or result.high == 2**fine_steps:
+            raise DispersionError(
+                f"edge {edge.name}: the fine search ends at the side of its bracket ({fine_span} from the source "
+                f"crossing), so the coarse search with {COARSE_STEP * 1e12:g} ps steps was off by more than "
+                f"{cell // 2 * quantum * 1e12:.2f} ps"
+            )
+        outputs.append(output)
+        runs += result.runs
+        weak += result.weak
+        flip = fine_first + (result.low + result.high) / 2 * quantum
+    else:
+        flip = first + (result.low + result.high) / 2 * quantum
+
+    least = min(abs(run.difference) for run in outputs[0].runs if run.index < 0)
+    measured = EdgeResult(edge, cross, flip, runs, least, weak)
     if setup.probes:
-        if len(output.follower) != result.runs:
-            raise DispersionError(f"edge {edge.name}: follower probes missing from some runs")
-        measured.follower = min(output.follower.values())
+        measured.follower = min(value for output in outputs for value in output.follower.values())
     for number, net in enumerate(setup.bias_lines):
-        levels = [output.bias[key] for key in output.bias if key[1] == number]
-        if len(levels) != result.runs:
-            raise DispersionError(f"edge {edge.name}: bias line {net} missing from some runs")
+        levels = [output.bias[key] for output in outputs for key in output.bias if key[1] == number]
         measured.bias[net] = (min(low for low, _ in levels), max(high for _, high in levels))
     return measured
 
@@ -721,6 +786,8 @@ def arguments(argv):
     parser.add_argument("--trip-span-mv", type=float, default=TRIP_SPAN * 1e3)
     parser.add_argument("--earlier-strobes", default=str(EARLIER_STROBES),
                         help="400 MHz strobes ahead of the bisected one (0 for a lone strobe)")
+    parser.add_argument("--coarse-cell", default=str(COARSE_CELL),
+                        help="quanta left by the coarse search, a power of two (0 for one search at the fine step)")
     parser.add_argument("--ngspice", default="ngspice")
     return parser.parse_args(argv)
 
@@ -745,6 +812,9 @@ def setup_from(options):
         raise DispersionError("--trip-span-mv must be positive")
     if not re.fullmatch(r"\d+", options.earlier_strobes.strip()):
         raise DispersionError(f"--earlier-strobes '{options.earlier_strobes}' is not a whole number")
+    cell = options.coarse_cell.strip()
+    if not re.fullmatch(r"\d+", cell) or int(cell) & (int(cell) - 1):
+        raise DispersionError(f"--coarse-cell '{options.coarse_cell}' is not 0 or a power of two")
     return Setup(
         sources=sources,
         vdd=_volts("vdd", options.vdd, "SIGNOFF_VDD"),
@@ -756,6 +826,7 @@ def setup_from(options):
         probes=_listed(options.follower_probes),
         bias_lines=_listed(options.bias_lines),
         earlier=int(options.earlier_strobes),
+        coarse_cell=int(cell),
     )
 
 

@@ -52,10 +52,12 @@ def rc_delay(edge, trip, tau=TAU):
     return (early + late) / 2 - (trip - low_v) / slope
 
 
-def train_delay(edge, trip, track_tau, period=2.5e-9, earlier=2, start=7.5e-9, tau=TAU, step=1e-12):
+def train_delay(edge, trip, track_tau, period=2.5e-9, earlier=1, start=None, tau=TAU, step=1e-12):
     """Delay of a sampler behind an RC whose hold node follows the input with track_tau only while STBP is
     low, under a strobe train of the given period, by bisection on the held value."""
     slope = (edge.end_v - edge.start_v) / edge.ramp
+    if start is None:
+        start = dispersion.edge_start(dispersion.pwl_crossing(edge.pwl(0.0), trip), earlier=earlier)
 
     def ramp_response(u):
         return u - tau * (1 - math.exp(-u / tau)) if u > 0 else 0.0
@@ -198,6 +200,7 @@ def test_pwl_crossing_both_directions():
 
 def test_steps_needed():
     assert dispersion.steps_needed(2000e-12, 0.25e-12) == 13
+    assert dispersion.steps_needed(1000e-12, 0.25e-12) == 12
     assert dispersion.steps_needed(0.2, 0.05e-3) == 12
     assert dispersion.steps_needed(1.0, 0.25) == 2
     assert dispersion.steps_needed(0.1, 0.25) == 0
@@ -294,6 +297,15 @@ def test_strobe_train():
     assert edges == pytest.approx([100e-12] * 5, abs=1e-15)
 
 
+def test_one_earlier_strobe_by_default():
+    strobe = 3e-9
+    lines = dispersion.bench_lines(1.8, 5.0, "dc 1.5", "3e-09", earlier=dispersion.EARLIER_STROBES)
+    _, _, crossings = strobe_crossings(lines)
+    assert [(time - strobe, rising) for time, rising in crossings] == [
+        (pytest.approx(-2.5e-9, abs=1e-15), True), (pytest.approx(-1.25e-9, abs=1e-15), False),
+        (pytest.approx(0.0, abs=1e-15), True)]
+
+
 def test_trip_search_strobes_once():
     lines = dispersion.bench_lines(1.8, 5.0, "dc 1.5", "2e-09")
     _, _, crossings = strobe_crossings(lines)
@@ -309,10 +321,42 @@ def test_train_moves_with_the_bisected_strobe():
             [-5e-9, -3.75e-9, -2.5e-9, -1.25e-9, 0.0], abs=1e-15)
 
 
-def test_edge_starts_after_the_earliest_strobe():
-    assert dispersion.edge_start((-500e-12, 1500e-12)) == pytest.approx(2e-9 + 5e-9 + 0.5e-9)
-    assert dispersion.edge_start((300e-12, 400e-12)) == pytest.approx(7e-9)
-    assert dispersion.edge_start((-500e-12, 1500e-12), earlier=0) == pytest.approx(2.5e-9)
+def test_edge_start_puts_the_earliest_strobe_at_the_settle():
+    settle = dispersion.SETTLE
+    assert settle == pytest.approx(0.25e-9)
+    trip = 1.52
+    crossings = set()
+    for edge in dispersion.all_edges():
+        lead = dispersion.pwl_crossing(edge.pwl(0.0), trip)
+        start = dispersion.edge_start(lead)
+        cross = dispersion.pwl_crossing(edge.pwl(start), trip)
+        crossings.add(round(cross * 1e15))
+
+        # the earlier strobe of the earliest bracket point, one period before it
+        assert cross + dispersion.BRACKET[0] - 2.5e-9 == pytest.approx(settle, abs=1e-15), edge.name
+        assert start >= settle
+    assert crossings == {round((settle + 2.5e-9) * 1e15)}
+
+    # a bracket that starts before the crossing, two earlier strobes, and a lone strobe that would start early
+    assert dispersion.edge_start(0.3e-9, (-500e-12, 1500e-12), earlier=2) == pytest.approx(settle + 5.2e-9)
+    assert dispersion.edge_start(0.3e-9, (300e-12, 400e-12)) == pytest.approx(settle + 1.9e-9)
+    assert dispersion.edge_start(1.875e-9, (0.0, 1e-9), earlier=0) == pytest.approx(settle)
+
+
+def test_fine_window_keeps_the_grid():
+    assert dispersion.fine_window(2048, 16) == (2040, 2072)
+    assert dispersion.fine_window(0, 16) == (-8, 24)
+    assert dispersion.fine_window(96, 4) == (94, 102)
+
+    # the fine grid is the full grid, so its bisection lands on the cell a single search finds
+    flip = 2457.6
+    low, high = dispersion.fine_window(2448, 16)
+    fine_low, fine_high = 0, high - low
+    for _ in range(5):
+        middle = (fine_low + fine_high) // 2
+        fine_low, fine_high = dispersion.bisect_step(fine_low, fine_high, -1, middle,
+                                                     1 if low + middle > flip else -1)
+    assert (low + fine_low, low + fine_high) == (2457, 2458)
 
 
 def test_control_loop_saves_only_what_it_reads():
@@ -321,15 +365,27 @@ def test_control_loop_saves_only_what_it_reads():
     assert "  save v(qp) v(qn) @m.xdut.xmf[id] v(xdut.vbpi)" in lines
     assert "let disp_high = 8192" in lines
     assert sum(line.strip().startswith("tran ") for line in lines) == 1
+    assert "  tran 1e-12 $&disp_stop 0 1e-12" in lines
+    assert "let disp_index = -2" in lines
+
+
+def test_fine_loop_skips_the_bracket_ends():
+    for first, flag in ((1, "1"), (-1, "0")):
+        lines = dispersion.control_lines(5, 3e-9, 2.44140625e-13, max_step=2e-12, first=first)
+        assert "let disp_index = 0" in lines and "let disp_index = -2" not in lines
+        loop = lines.index("while disp_index lt 5")
+        assert [line for line in lines[:loop] if line.startswith("let disp_first")][-1] == f"let disp_first = {flag}"
+        assert "  tran 1e-12 $&disp_stop 0 2e-12" in lines
+        assert "let disp_high = 32" in lines
 
 
 # ngspice output
 
-def loop_output(steps, flip, first=-1, short=0.0, difference=0.8, done=True):
+def loop_output(steps, flip, first=-1, short=0.0, difference=0.8, done=True, ends=True):
     """Output of a correct control loop whose decision changes between k = flip - 1/2 and flip + 1/2."""
     lines = ["Circuit: * nelda-strobe dispersion", "No. of Data Rows : 2208"]
     low, high = 0, 2**steps
-    for index in range(-2, steps):
+    for index in range(-2 if ends else 0, steps):
         k = low if index == -2 else high if index == -1 else (low + high) // 2
         decided = first if k < flip else -first
         lines.append(f"DISP run {index} {k} {decided * difference:g} {short * 1e15:g}")
@@ -349,6 +405,22 @@ def test_parse_and_replay_a_bisection():
 
     upward = dispersion.replay(dispersion.parse_output(loop_output(13, 100.5, first=1)), 13, "edge r_0p5ns_0p2v")
     assert (upward.low, upward.high, upward.first) == (100, 101, 1)
+
+
+def test_replay_a_fine_search_without_ends():
+    for first, flip in ((-1, 13.4), (1, 20.5), (-1, 0.5), (1, 31.7)):
+        output = dispersion.parse_output(loop_output(5, flip, first=first, ends=False))
+        assert len(output.runs) == 5
+        result = dispersion.replay(output, 5, "edge r_0p5ns_0p2v", first=first)
+        assert (result.low, result.high, result.first, result.runs) == (
+            math.floor(flip), math.floor(flip) + 1, first, 5)
+
+    # bracket ends in a search that should have none, or a missing run
+    with pytest.raises(dispersion.DispersionError, match="out of order"):
+        dispersion.replay(dispersion.parse_output(loop_output(5, 13.4)), 5, "edge r_0p5ns_0p2v", first=-1)
+    cut = "\n".join(loop_output(5, 13.4, ends=False).splitlines()[:-2] + ["DISP done"])
+    with pytest.raises(dispersion.DispersionError, match="output ends after 4 of 5 runs"):
+        dispersion.replay(dispersion.parse_output(cut), 5, "edge r_0p5ns_0p2v", first=-1)
 
 
 @pytest.mark.parametrize("line", [
@@ -471,13 +543,16 @@ def test_summary_figures(full_run):
     assert values["rise_fall_max_ps"] == pytest.approx(max(pairs), abs=0.011)
 
     decks = sorted(path.name for path in workdir.glob("*.sp"))
-    assert decks == sorted(["dispersion_trip.sp"] + [f"dispersion_{edge.name}.sp" for edge in dispersion.all_edges()])
+    names = [edge.name for edge in dispersion.all_edges()]
+    assert decks == sorted(["dispersion_trip.sp"] + [f"dispersion_{name}.sp" for name in names]
+                           + [f"dispersion_{name}_fine.sp" for name in names])
 
     with open(workdir / dispersion.CSV_NAME) as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == 18
     for row in rows:
         assert float(row["delay_ps"]) == pytest.approx(delays[row["edge"]], abs=0.006)
+        # coarse: both ends and 8 steps to 16 quanta, fine: 5 steps over 32 quanta
         assert int(row["runs"]) == 15
 
 
@@ -540,10 +615,48 @@ def test_lone_strobe_on_request(tmp_path):
     assert done.returncode == 0, done.stderr
     values, _ = figures(done.stdout)
     edge = dispersion.parse_edge("f_3p0ns_0p2v")
-    expected = train_delay(edge, dispersion.VREF + OFFSET, 500e-12, earlier=0, start=2.5e-9)
+    expected = train_delay(edge, dispersion.VREF + OFFSET, 500e-12, earlier=0)
     assert values["delay_f_3p0ns_0p2v_ps"] == pytest.approx(expected * 1e12, abs=DELAY_TOLERANCE * 1e12)
     decks = (tmp_path / "run" / "dispersion_f_3p0ns_0p2v.sp").read_text().splitlines()
     assert len(strobe_crossings(decks)[2]) == 1
+
+
+def test_coarse_and_fine_match_a_single_search(tmp_path):
+    # both orders of the edges, so that a search carried from one edge to the next would show
+    edges = ["f_1p0ns_1p0v", "r_3p0ns_0p2v"]
+    results = []
+    for cell, order in (("16", edges), ("0", edges[::-1])):
+        done = run_tool(*plain_args("--edges", ",".join(order), "--coarse-cell", cell, workdir=tmp_path / cell))
+        assert done.returncode == 0, done.stderr
+        results.append(delays_of(figures(done.stdout)[0]))
+    coarse, single = results
+    trip = dispersion.VREF + OFFSET
+    for name in edges:
+        assert coarse[name] == pytest.approx(single[name], abs=0.25), name
+        assert coarse[name] == pytest.approx(rc_delay(dispersion.parse_edge(name), trip) * 1e12,
+                                             abs=DELAY_TOLERANCE * 1e12), name
+    assert abs(coarse["f_1p0ns_1p0v"] - coarse["r_3p0ns_0p2v"]) > 5 * DELAY_TOLERANCE * 1e12
+    assert not list((tmp_path / "0").glob("*_fine.sp"))
+    with open(tmp_path / "16" / dispersion.CSV_NAME) as handle:
+        assert [int(row["runs"]) for row in csv.DictReader(handle)] == [15, 15]
+    with open(tmp_path / "0" / dispersion.CSV_NAME) as handle:
+        assert [int(row["runs"]) for row in csv.DictReader(handle)] == [14, 14]
+
+
+def test_coarse_search_off_by_more_than_the_margin_fails(tmp_path):
+    # ngspice itself, with the fine deck's strobe 5 ps later than the coarse search placed it
+    wrapper = fake_ngspice(tmp_path, (
+        "import os, pathlib, re, sys\n"
+        "deck = pathlib.Path(sys.argv[-1])\n"
+        "if deck.name.endswith('_fine.sp'):\n"
+        "    deck.write_text(re.sub(r'\\(([0-9.e+-]+) \\+ dispersion_k', r'(\\1 + 5e-12 + dispersion_k', deck.read_text()))\n"
+        "os.execvp('ngspice', ['ngspice', *sys.argv[1:]])\n"
+    ))
+    done = run_tool(*plain_args("--edges", "r_1p0ns_1p0v", "--ngspice", str(wrapper), workdir=tmp_path / "run"))
+    assert done.returncode != 0
+    assert "edge r_1p0ns_1p0v: the fine search ends at the side of its bracket" in done.stderr
+    assert "off by more than 1.95 ps" in done.stderr
+    assert done.stdout == ""
 
 
 def test_bracket_that_does_not_flip_fails(tmp_path):
@@ -631,4 +744,7 @@ def test_missing_inputs_fail(tmp_path):
     for count in ("-1", "two", "1.5", ""):
         done = run_tool(*arguments, "--earlier-strobes", count)
         assert done.returncode != 0 and "--earlier-strobes" in done.stderr
+    for cell in ("12", "-16", "x", ""):
+        done = run_tool(*arguments, "--coarse-cell", cell)
+        assert done.returncode != 0 and "--coarse-cell" in done.stderr
     assert not list(tmp_path.glob("*.sp"))

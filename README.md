@@ -100,8 +100,8 @@ make test          # the tests of the project's own measurement code
 ```
 
 `make signoff` runs the whole sign-off (about 11 minutes on 8 cores before the
-dispersion bench ran a strobe train; that bench alone now takes about 25 minutes
-a corner on two processes at tt), and
+dispersion bench ran a strobe train; with the drawn core that bench alone is
+estimated at about 23 minutes a corner on two processes at tt), and
 `bash .ci/run` is what CI runs. Longer runs outside CI are make targets whose
 results are kept in doc/runs/ (`make review-runs`).
 
@@ -114,7 +114,7 @@ results are kept in doc/runs/ (`make review-runs`).
 | offset | signed trip point at the pin minus the threshold, 30 mismatch samples at each threshold |
 | noise | .noise with the master in track, input-referred density integrated from 1 kHz to 2 GHz (an estimate: ngspice has no periodic noise analysis) |
 | leakage | power-down, pin held at 0 to 3.0 V in 0.5 V steps at 100 C |
-| dispersion | strobe/dispersion.py: 18 edges, each strobed after two 400 MHz strobes that decide its start level, the flip instant bisected to 0.25 ps |
+| dispersion | strobe/dispersion.py: 18 edges, each strobed 2.5 ns after a strobe that decides its start level, the flip instant bisected to 0.25 ps (coarse with a 2 ps step limit, then fine with 1 ps) |
 | latch_op | one latch in track at its input common mode: hold-side leak and tail margin |
 | bias_kick | trip shift at the next strobe after a step from a long rest at a rail |
 | core_ramps | zero crossing of ain - aref for the 18 dispersion ramps, RC at ain |
