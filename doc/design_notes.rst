@@ -164,8 +164,7 @@ the bisected strobe. The same command took 25 min 13 s at tt, so the bench now
 has a 60 minute time-out in place of signoff's default of 30.
 
 With the drawn core an edge costs between two and three times as much again,
-so we cut
-the work an edge does without moving its flip:
+so we cut the work an edge does without moving its flip:
 
 - One earlier strobe, exactly 2.5 ns before the bisected one, in place of two.
 - The source crosses the trip point 2.75 ns in for every edge, so the earlier
