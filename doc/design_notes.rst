@@ -193,22 +193,24 @@ corner     edge           old delay   old CPU    new delay   new CPU
 tt         f_3p0ns_0p2v   520.630 ps  496 s      520.630 ps  136 s
 tt         r_0p5ns_3p0v   427.124 ps  427 s      427.124 ps  143 s
 tt         f_1p0ns_1p0v   475.708 ps  309 s      475.708 ps  161 s
+tt         r_3p0ns_0p2v   520.142 ps  (failed)   520.142 ps  123 s
 ss_hot     f_3p0ns_0p2v   591.431 ps  (failed)   591.431 ps  165 s
 ss_hot     r_0p5ns_3p0v   489.624 ps  404 s      489.624 ps  161 s
 =========  =============  ==========  =========  ==========  =========
 
-The old code failed f_3p0ns_0p2v at ss_hot. Its bisection finished, but
-ngspice reported "timestep too small" at the very end of the late bracket
-end's run (11.87 ns, the read-out of a strobe 1500 ps after the crossing), and
-any such line fails the edge. The delay in the table is the one its own runs
-bisected to. The new bracket ends 500 ps earlier and the run is 7 ns shorter.
+The old code failed r_3p0ns_0p2v at tt and f_3p0ns_0p2v at ss_hot. Both
+bisections finished, but ngspice reported "timestep too small" at the very end
+of the late bracket end's run (11.87 ns, the read-out of a strobe 1500 ps after
+the crossing, at a body node of the bias block), and any such line fails the
+edge. The delays in the table are the ones its own runs bisected to. The new
+bracket ends 500 ps earlier and that run is 7 ns shorter.
 
 Every edge compared ended in the same 0.244 ps cell. At tt the three edges
 took 146 s on average against 411 s, so one corner (18 edges and the trip
 search, which is unchanged at 2.4 min) comes to about 46 CPU minutes against
 about 126, or 23 and 63 minutes on two processes. These figures are
 extrapolated from the edges above. No whole corner was run with either code,
-and the other 15 edges at tt and 16 at ss_hot were not compared.
+and the other 14 edges at tt and 16 at ss_hot were not compared.
 
 We also ran a single search with the 2 ps limit throughout, from a scratch
 script, on f_3p0ns_0p2v and r_0p5ns_3p0v at both corners. It costs about
