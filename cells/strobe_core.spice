@@ -11,13 +11,15 @@ XDIVI sin ain vss win strobe_divider w=5.73 l=25.2
 * MIM on aref slows that recovery.
 XDIVR sref aref vss wref strobe_divider w=5.73 l=31.8
 
-* feed-forward across the input attenuator, 5 x 5 um MIM units (54 fF each), top plate on the tap so
+* feed-forward across the input attenuator, two 4.58 x 4.58 um MIM units (46 fF each), top plate on the tap so
 * the bottom plate's parasitic sits on the follower output. With the poly bootstrapped by its well it
 * makes the attenuator nearly flat in frequency. No MIM goes from the tap to vss or onto aref: every
 * femtofarad there slows the tail after a full-swing step (a tap-to-vss unit on each side tripled the
 * residue at the decide strobe), and aref must shed the pair's gate charge as fast as it can.
-XCTI1 ain sin sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCTI2 ain sin sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* The size sits between two misses on the drawn core: with 4.45 um units ain lags at tt (6 decide errors
+* at 2.8 V), with 4.7 um it overshoots at ss_cold (2 errors at 2.8 V).
+XCTI1 ain sin sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58
+XCTI2 ain sin sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58
 
 XPRE ain aref outp outn vbpt vbps vbn vddh vdd vss strobe_preamp
 

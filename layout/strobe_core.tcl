@@ -5,8 +5,8 @@
 set div_w 5.73
 set div_input_l 25.2
 set div_ref_l 31.8
-set mim_w 5
-set mim_l 5
+set mim_w 4.58
+set mim_l 4.58
 set pair_w 32.5
 set pair_l 0.5
 set pair_nf 2
