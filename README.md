@@ -12,16 +12,18 @@ of 0.6 ahead of a cascoded 5 V PMOS pair keeps the pair's gates between 0.8 and
 2.5 V. A linear front end lags a smooth edge by about its RC whatever the slew
 (A Low Dispersion 2-GHz Comparator, section 4.3), so the strobe instant moves
 little with edge rate. The reference path is a full replica of the input path,
-so the threshold node is as stiff as the signal node.
+so the threshold node is as stiff as the signal node. Each attenuator's strips
+sit in an n-well driven from its follower's input, which bootstraps the poly
+without loading the follower's output.
 
 ## Block diagram
 
 ```
- VIN  -50R-> follower x4 --sin--> divider 0.6 --ain--+
-                                                     +-> 5 V PMOS pair -> pfet_01v8   -> nfet_01v8 -lp/ln-> master --> slave --> QP/QN
- VREF -1k--> follower x4 --sref-> divider 0.6 --aref-+   (cascoded,       shifters       stage         (STBP)     (STBN)
-             (same units, one bias line)                  R loads)
-             |<------------------------ strobe_core, the block to be drawn ------------------->|
+ VIN  -50R-> follower x5 --sin--> divider 0.6 --ain--+
+    |                              (well on vin)     +-> 5 V PMOS pair -> pfet_01v8   -> nfet_01v8 -lp/ln-> master --> slave --> QP/QN
+ VREF -1k/3.6p-> follower x4 --sref-> divider 0.6 --aref-+   (cascoded,       shifters       stage         (STBP)     (STBN)
+             (same units, one bias line) (well on vrefi)      R loads)
+             |<------------------------ strobe_core, the drawn block -------------------------->|
  IBIAS, PD -> strobe_bias -> decoupled gate lines vbpf, vbpt, vbps, vbn
 ```
 
@@ -30,7 +32,7 @@ so the threshold node is as stiff as the signal node.
 | strobe_follower | cells/strobe_follower.spice | one follower unit: pfet_g5v0d10v5 with its body on its source, and its current source |
 | strobe_divider | cells/strobe_divider.spice | res_high_po attenuator, 2 units over 3, one instance per strip |
 | strobe_preamp | cells/strobe_preamp.spice | cascoded 5 V PMOS pair, pfet_01v8 shifters, nfet_01v8 stage |
-| strobe_core | cells/strobe_core.spice | both attenuators and the preamp |
+| strobe_core | cells/strobe_core.spice, layout/strobe_core.tcl | both attenuators, the feed-forward MIM and the preamp; drawn by a Magic script |
 | strobe_latch | cells/strobe_latch.spice | CML latch, transparent while clk is low (master and slave) |
 | strobe_bias | cells/strobe_bias.spice | mirrors from IBIAS, power-down |
 | strobe_comparator | cells/strobe_comparator.spice | top level |
@@ -85,44 +87,50 @@ measured leakage.
 
 ## Getting started
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with
-numpy and pytest (`python3 -m pip install -r requirements.txt`), GNU make, and
-`signoff`, the sign-off command installed on the design machines. signoff runs
-every bench at every corner and judges the figures; its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list, signoff/pending.
+The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3 with numpy and pytest (`python3 -m pip install -r
+requirements.txt`), GNU make, and `signoff`, the sign-off command installed on
+the design machines. signoff runs every bench at every corner, checks the
+drawn core's DRC and LVS and simulates its extraction, and judges the figures;
+its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list,
+signoff/pending.
 
 From a fresh clone:
 
 ```
+make layout        # draws the core: build/gds/strobe_core.gds (never committed)
 make dispersion    # the main job: the dispersion measurement at typical, with its edge table
 make test          # the tests of the project's own measurement code
 ```
 
-`make signoff` runs the whole sign-off (about 11 minutes on 8 cores before the
-dispersion bench ran a strobe train; with the drawn core that bench alone is
-estimated at about 23 minutes a corner on two processes at tt), and
-`bash .ci/run` is what CI runs. Longer runs outside CI are make targets whose
-results are kept in doc/runs/ (`make review-runs`).
+`make signoff` runs the comparator's sign-off and `make signoff-core` the
+drawn core's; `bash .ci/run` is what CI runs, both configurations side by side.
+Longer runs outside CI are make targets whose results are kept in doc/runs/
+(`make crossings`, `make review-runs`).
 
 ## Benches
 
 | bench | what it does |
 |---|---|
-| function | 24 PRBS bits of 0 to 3.0 V with 0.5 ns edges against 1.5 V, strobed mid-bit at 400 MHz; decisions read 1 ns after each strobe and again just before the next one; power over whole cycles and each branch current |
+| function | 24 PRBS bits of 0 to 3.0 V with 0.5 ns edges against 1.5 V, strobed mid-bit at 400 MHz; decisions read 1 ns after each strobe and again just before the next one; power over whole cycles; the follower, latch and bias branch currents against their design values |
+| core_bias | the core's supply currents at balance (tail and bleeds on vddh, shifter sources and stage on vdd) against their design values |
 | decide | finds the trip point, then trip +- 10 mV bits after full-swing bits and after 1.2 us rests at each rail, at 0.2, 1.5 and 2.8 V |
+| settling | preamp output at the decide strobe instant after full-swing steps into 10 mV bits, referred to the pin |
 | offset | signed trip point at the pin minus the threshold, 30 mismatch samples at each threshold |
 | noise | .noise with the master in track, input-referred density integrated from 1 kHz to 2 GHz (an estimate: ngspice has no periodic noise analysis) |
-| leakage | power-down, pin held at 0 to 3.0 V in 0.5 V steps at 100 C |
+| leakage | power-down, pin held at 0 to 3.0 V in 0.5 V steps at 100 C, with the input attenuator's well junction |
 | dispersion | strobe/dispersion.py: 18 edges, each strobed 2.5 ns after a strobe that decides its start level, the flip instant bisected to 0.25 ps (coarse with a 2 ps step limit, then fine with 1 ps) |
 | latch_op | one latch in track at its input common mode: hold-side leak and tail margin |
 | bias_kick | trip shift at the next strobe after a step from a long rest at a rail |
 | core_ramps | zero crossing of ain - aref for the 18 dispersion ramps, RC at ain |
 | preamp_ac | gain and bandwidth of the loaded preamp |
 | divider_ratio | the attenuator's ratio and one unit's resistance |
+| core_edges (core configuration) | the drawn core alone, driven by the followers and loaded by the master: spread of the outp - outn zero crossing over the 18 dispersion ramps |
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan and the test of each.
-- doc/design_notes.rst: failures met while designing, with cause and fix.
+- doc/design_notes.rst: failures met while designing, with cause and fix, and the CI time.
+- doc/runs/: recorded runs outside CI, failures included (crossings of the ranges, the divider ratio).
 - signoff/pending: every row not met, with its figure and reason, and every part not built yet.
