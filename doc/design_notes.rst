@@ -372,3 +372,83 @@ drawn core those probes fail. The core's branches are now read by
 ``core_bias`` at the core's supply pins (the vddh pin carries the tail and
 bleeds, the vdd pin the shifter sources and the stage), and the function
 bench keeps the branches it can name.
+
+Feed-forward MIM against the corners
+------------------------------------
+
+With the wells moved and the pair next to the taps, the residue on the drawn
+core is a lag at tt and ff_cold (ain under-compensated, aref still shedding the
+pair's charge) and an overshoot at ss (the MIM's corner raises the
+high-frequency ratio while the pair's gates do not follow). The decide bench
+draws the line. Runs of decide on copies of the extracted netlist with only the
+two MIM units resized (study, not a make target):
+
+==========  =====================================================
+unit (um)   decide errors
+==========  =====================================================
+5.0         4 at ss_hot and ss_cold, 0.2 and 2.8 V
+4.7         2 at ss_cold 2.8 V, 4 at ss_hot 0.2 V and ss_cold 0.2 V
+4.58        none of six cases (ss_cold 0.2 and 2.8, ss_hot 0.2, tt 1.5 and 2.8, ff_cold 2.8)
+4.45        6 at tt 2.8 V
+4.2         4 at tt 1.5 V, 6 at tt 2.8 V
+==========  =====================================================
+
+The units are now 4.58 um. The whole run then found 4 errors at ss_hot and
+1.5 V, a case the study had not run, so the window is narrower than one
+corner's worth of MIM tolerance and decide stays pending. The way out is less
+capacitance at both taps (a faster doublet needs less exact compensation), not
+a finer MIM.
+
+Offset: where the area would go
+-------------------------------
+
+A 30-sample breakdown at 2.8 V (schematic, first-cut cells, one block's
+mismatch on at a time, by setting mult = 1e6 on the others, which the kit uses
+only in its mismatch terms) gave the pair with its tail, bleeds and cascodes
+4.2 mV of the 6.3 mV, the master latch 1.9, the shifters 1.1, the loads 0.8 and
+the 1.8 V stage 0.8. Three attempts at the offset row:
+
+1. Reference attenuator of four times the area: it slowed aref (see above) and
+   was taken out.
+2. Pair at 1.5 times the area (w = 48.75 a strip): the settling residue at tt
+   rose from 1.7 to 15 mV on the schematic and from 9 to 33 mV on the drawn
+   core, because the larger gate charge kicks aref harder and the taps carry
+   45 fF more. Taken out.
+3. The latch's cross-coupled pair at 1.5 times the area (w = 9): 5.997 mV at
+   2.8 V (30 samples, tt, extracted core), against 6.300 mV before. Kept.
+
+The pair's area is the offset's lever and the taps' capacitance is the
+settling's, so the two rows trade directly at this power.
+
+Dispersion of the drawn core
+----------------------------
+
+Once the follower stopped slewing, rise and fall agree within 6 ps, and the
+dispersion is the chain's lag against edge rate: on the drawn core the core
+alone lags a slow edge by about 450 to 490 ps (core_edges at tt), and a 0.5 ns
+ramp reaches the trip point only 0.31 ns after it starts, before that lag has
+built up. The comparator gives 84.0 to 112.8 ps (``signoff run``, extracted
+core, four corners) and the core alone 81.4 to 100.5 ps, against 67.4 ps for
+the comparator on the schematic. Attempts on the core's row, each with
+core_edges at tt on the extracted core:
+
+1. First drawn core, well on sin: 142.5 ps (129 to 162 over the corners).
+2. Well moved to the pin, preamp rows reordered: 96.3 ps.
+3. Pair next to the taps, local straps (ain 43 fF, aref 33 fF): 91.6 ps
+   (80.2 to 93.8 over the corners).
+4. Feed-forward units resized to 4.58 um for decide: 95.0 ps.
+
+What is left is capacitance inside the devices (about 42 fF of cs and 9.5 fF
+of each tap sit inside the generated cells) and the preamp's three poles,
+which the schematic did not count. The rows stay pending with these figures.
+
+CI time
+-------
+
+The whole sign-off was run from the working tree before the clean-clone CI
+run: ``signoff run signoff/strobe.toml -j 6`` took 57 min (357 CPU minutes)
+while ``make crossings`` shared the machine for its first half, and
+``signoff run signoff/core.toml -j 2`` took 18 min beside it. The dispersion
+bench alone is about 46 CPU minutes a corner on the drawn core and the offset
+bench 29 CPU minutes a threshold, so CI does not meet its 30 minute aim; the
+clean-clone time is in the closing record of this work.

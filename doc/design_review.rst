@@ -164,7 +164,8 @@ notes give the history.
      - blocks decide
      - Matched MIM units on both legs (the suggested fix) were built and
        run: a tap-to-vss unit on each side made the tail slower, and the
-       residue at the strobe rose from 6 to 44-95 mV on the extracted core,
+       residue at the strobe rose from about 6 mV (schematic) to 38 to 93 mV on
+       the first extracted core,
        because the doublet's time constant grew with the added capacitance.
        The core now keeps the least capacitance at both taps: the attenuator
        wells are driven from the follower inputs, so the bootstrapped poly no
