@@ -302,8 +302,8 @@ the extracted core read 38 to 93 mV: every unit lengthens the doublet that
 has to die out before the strobe, and the pair is still a large part of the
 lower leg. The units below the taps and on aref were taken out again.
 
-Attenuator well on the follower output
---------------------------------------
+Attenuator well on the pin
+--------------------------
 
 The first extraction put 366 fF on sin, mostly the n-well under the input
 attenuator's strips, which the first cut had tied to sin to bootstrap the

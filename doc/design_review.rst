@@ -179,8 +179,9 @@ notes give the history.
        follower cuts off on the fastest 3.0 V rise at every corner.
      - blocks decide, costs dispersion
      - The divider's well moved off sin onto the pin (sin went from 366 to
-       73 fF of extracted capacitance), which took the follower's lowest
-       current from 0.0001 mA to about 0.06 mA at tt. Longer sources (l = 1)
+       54 fF of extracted capacitance), which took the follower's lowest
+       current from 0.0001 mA to 0.04 to 0.17 mA over the corners. Longer
+       sources (l = 1)
        and a divider of 1.25 times the resistance were tried and recorded in
        the design notes; neither reaches 0.2 mA within the power row.
      - ``dispersion`` prints ``follower_min_ma`` at every corner, row
@@ -212,7 +213,9 @@ notes give the history.
      - blocks offset
      - A 30-sample breakdown at 2.8 V put the pair (with tail, bleeds and
        cascodes) at 4.2 of the 6.3 mV, the master latch at 1.9 and the
-       shifters at 1.1. A reference divider of four times the area slowed
+       shifters at 1.1. The latch's cross-coupled pair grew by half; the
+       row reads 6.21 mV at 2.8 V on the drawn core and stays pending.
+       A reference divider of four times the area slowed
        aref's recovery from the pair's kick (residue at the strobe 43 to
        95 mV on the extracted core) and was taken out again, and a pair of
        twice the area adds 117 fF at each tap. See the offset note.
@@ -222,9 +225,11 @@ notes give the history.
      - The dispersion run strobed once after a long track phase, while in use
        the master decided 2.5 ns earlier.
      - costs dispersion
-     - Each edge deck runs two earlier 400 MHz strobes, the last one 2.5 ns
-       before the bisected strobe, moving with it. At tt (schematic) this
-       moved every edge by 18 to 21 ps and the dispersion from 64.0 to
-       67.4 ps.
+     - Each edge deck strobes at 400 MHz before the bisected strobe, 2.5 ns
+       before it and moving with it, so the master has decided the edge's
+       start level. At tt (schematic, two earlier strobes) this moved every
+       edge by 18 to 21 ps and the dispersion from 64.0 to 67.4 ps; the
+       command now runs one earlier strobe, which gave the same delays to
+       the bisection's grid on the edges compared (design notes).
      - ``dispersion``; the tests of the strobe train in
        tests/test_dispersion.py.

@@ -42,7 +42,7 @@ without loading the follower's output.
 | port | level | notes |
 |---|---|---|
 | vddh, vdd | 5.0 V and 1.8 V, each +-5 % | 0 to 100 C |
-| vin | 0 to 3.0 V | DUT pin, through 50 ohm in the benches |
+| vin | 0 to 3.0 V | DUT pin, through 50 ohm in the benches; carries the input attenuator's n-well (about 225 fF at 3 V, 1.4 nA at 100 C) |
 | vref | 0.2 to 2.8 V | threshold, DC, through 1 kohm in the benches |
 | stbp, stbn | CML, high vdd - 0.38 V, low vdd - 0.98 V | the master decides on the rise of stbp |
 | qp, qn | CML, common mode about vdd - 0.2 V | qp high when vin is above the threshold; held until the next strobe |
@@ -51,39 +51,44 @@ without loading the follower's output.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), simulated in
-ngspice by `signoff run signoff/strobe.toml` at the corners of the
-specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C; ss_cold 1.71/4.75 V
-0 C; ff_cold 1.89/5.25 V 0 C). The run is the one recorded in
-doc/runs/signoff_strobe.txt, which names its commit; its verdict was FAIL
-only because the pending list still named two rows that it met and the
-leakage figure was not yet marked as printed. `bash .ci/run` on a clean clone
-of the next commit, which changed only those files, gave the same figures and
-SIGNOFF OPEN.
+Every comparator figure below runs the extracted core (strobe_core drawn by
+layout/strobe_core.tcl and extracted by signoff, capacitance only) with the
+followers, latches and bias from their schematics. They come from
+`signoff run signoff/strobe.toml -j 6` on commit 58dc579, at the corners of
+the specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C; ss_cold
+1.71/4.75 V 0 C; ff_cold 1.89/5.25 V 0 C); the drawn core's own row comes
+from `signoff run signoff/core.toml` beside it. Rows marked pending are on
+signoff/pending with their reasons; the design notes record the attempts.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | function_tt: wrong decisions, 400 MHz, typical | 0 | 0 | tt | met |
 | function: wrong decisions, every corner | 0 | 0 | all four corners | met |
-| dispersion, every corner | 80 ps | 68.9 ps (54.2 to 68.9) | ss_cold | met (schematic, not yet extracted) |
-| dispersion_tt | 80 ps | 64.0 ps | tt | met |
-| dispersion_stretch | 40 ps | 68.9 ps | ss_cold | missed (stretch, gates nothing) |
-| decide: 10 mV beyond the trip point, 0.2 to 2.8 V | 0 | 4 | ss_hot and ss_cold at 0.2 and 2.8 V | missed, pending |
-| offset_sigma, 30 samples | 6 mV | 6.31 mV (5.59 to 6.31) | tt, 2.8 V | missed, pending |
-| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.770 mV | ss_hot | met |
-| pd_leakage at 100 C | 10 nA | under 0.0001 nA | every corner | met (figure from the leakage bench alone, see below) |
-| power at 400 MHz | 30 mW | 28.9 mW | tt | met |
+| dispersion, every corner | 80 ps | 112.8 ps (84.0 to 112.8) | ss_hot | missed, pending |
+| dispersion_tt | 80 ps | 100.6 ps | tt | missed, pending |
+| dispersion_stretch | 40 ps | 112.8 ps | ss_hot | missed (stretch, gates nothing) |
+| decide: 10 mV beyond the trip point, 0.2 to 2.8 V | 0 | 4 | ss_hot at 1.5 V (none in the other 11 cases) | missed, pending |
+| offset_sigma, 30 samples | 6 mV | 6.21 mV (5.00 to 6.21) | tt, 2.8 V | missed, pending |
+| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.791 mV | ss_hot | met |
+| pd_leakage at 100 C | 10 nA | 1.37 nA | every corner | met (the input attenuator's well junction, added at its drawn size) |
+| power at 400 MHz | 30 mW | 29.39 mW | tt | met |
 | model_dispersion_tt, jitter | | not built | | pending |
-| latch_hold_leak (own row) | 2 % | 1.5e-5 % | ss_cold | met |
-| latch_tail_margin (own row) | 0 mV | 93 mV | ss_cold | met |
-| kick_trip_shift (own row) | +-1 mV | 0.48 mV | ff_cold, 2.8 V | met |
-| core_ramp_spread (own row) | 40 ps | 67.5 ps | tt | missed, pending |
+| core_dispersion (core configuration) | 80 ps | 100.5 ps (81.4 to 100.5) | ss_cold | missed, pending; DRC and LVS clean, layout fault caught |
+| latch_hold_leak (own row) | 2 % | 1.6e-5 % | ss_cold | met |
+| latch_tail_margin (own row) | 0 mV | 163 mV | ss_cold | met |
+| branch_error (own row) | 10 % | 5.66 % | ss_hot | met |
+| core_branch_error (own row) | 10 % | 2.70 % | ss_cold | met |
+| kick_trip_shift (own row) | +-1 mV | 1.11 mV | ff_cold, 2.8 V | missed, pending |
+| core_ramp_spread (own row) | 40 ps | 78.3 ps | ss_hot | missed, pending |
+| settle_residue (own row) | 5 mV | 13.8 mV (2.7 to 13.8) | ss_hot, 1.5 V | missed, pending |
+| follower_current (own row) | 0.2 mA | 0.039 mA (0.039 to 0.166) | ff_cold | missed, pending |
 
-In that run the leakage row was refused because a pin current of a few fA
-printed in nA looks like a missing unit prefix. The bench is now marked
-as printed; `signoff sim signoff/strobe.toml leakage --corner tt` then gives
-8.8e-6 nA. The kit's 5 V model has no gate current, so this is a floor, not a
-measured leakage.
+The drawn core is 96.6 um by 308 um. Its extraction adds wiring and
+in-device capacitance that the schematic never counted, and that slows the
+front end: on the schematic the comparator's dispersion was 67.4 ps at tt
+(the same dispersion command before the drawn core existed).
+The attenuator wells now hang on the pin (about 225 fF of junction at 3 V),
+which the DUT's 50 ohm source drives.
 
 ## Getting started
 
