@@ -450,5 +450,9 @@ run: ``signoff run signoff/strobe.toml -j 6`` took 57 min (357 CPU minutes)
 while ``make crossings`` shared the machine for its first half, and
 ``signoff run signoff/core.toml -j 2`` took 18 min beside it. The dispersion
 bench alone is about 46 CPU minutes a corner on the drawn core and the offset
-bench 29 CPU minutes a threshold, so CI does not meet its 30 minute aim; the
-clean-clone time is in the closing record of this work.
+bench 29 CPU minutes a threshold, so CI does not meet its 30 minute aim.
+``bash .ci/run`` on a clean clone of commit cbbbe1c with an empty HOME took
+52 min 19 s on 8 cores (359 CPU minutes): 67 tests passed, the core
+configuration ended SIGNOFF OPEN after 17 min and the comparator's SIGNOFF
+OPEN, exit 0. The next step for CI time is a dispersion search that needs
+fewer transient runs an edge.
