@@ -453,6 +453,7 @@ bench alone is about 46 CPU minutes a corner on the drawn core and the offset
 bench 29 CPU minutes a threshold, so CI does not meet its 30 minute aim.
 ``bash .ci/run`` on a clean clone of commit cbbbe1c with an empty HOME took
 52 min 19 s on 8 cores (359 CPU minutes): 67 tests passed, the core
-configuration ended SIGNOFF OPEN after 17 min and the comparator's SIGNOFF
-OPEN, exit 0. The next step for CI time is a dispersion search that needs
+configuration ended SIGNOFF OPEN after 17 min and the comparator SIGNOFF
+OPEN, the verdict signoff returns with exit 0, and the script ran to its
+pending list. The next step for CI time is a dispersion search that needs
 fewer transient runs an edge.
