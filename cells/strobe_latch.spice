@@ -26,8 +26,8 @@ xdn1 outn inn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 xdn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cross-coupled pair, 2 x 9 um a side at l=0.25: it sets most of the latch's offset (its Vt step appears
-* 1.4 times larger at the input). 1.5 times the first cut's area took the master's share of the offset
-* at the pin from 1.9 mV toward 1.6 mV; its drains add to the master's output pole
+* 1.4 times larger at the input). 1.5 times the first cut's area scales the master's 1.9 mV share of
+* the offset at the pin toward 1.6 mV; its drains add to the master's output pole
 xlp1 outn outp hold vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xlp2 outn outp hold vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xln1 outp outn hold vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58

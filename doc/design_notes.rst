@@ -415,7 +415,10 @@ the 1.8 V stage 0.8. Three attempts at the offset row:
    core, because the larger gate charge kicks aref harder and the taps carry
    45 fF more. Taken out.
 3. The latch's cross-coupled pair at 1.5 times the area (w = 9): 5.997 mV at
-   2.8 V (30 samples, tt, extracted core), against 6.300 mV before. Kept.
+   2.8 V (30 samples, tt, extracted core), against 6.300 mV before. Kept. The
+   whole run on the final core (feed-forward units resized, which moves the
+   extracted netlist's device order and so the draws) gave 6.21 mV, so the
+   gain is within the spread of a 30-sample sigma.
 
 The pair's area is the offset's lever and the taps' capacitance is the
 settling's, so the two rows trade directly at this power.
