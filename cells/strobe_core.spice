@@ -11,7 +11,8 @@ XDIVI sin ain vss win strobe_divider w=5.73 l=25.2
 * MIM on aref slows that recovery.
 XDIVR sref aref vss wref strobe_divider w=5.73 l=31.8
 
-* feed-forward across the input attenuator, two 4.58 x 4.58 um MIM units (46 fF each), top plate on the tap so
+* feed-forward across the input attenuator, two 4.58 x 4.58 um MIM units (about 45 fF each at the
+* nominal corner), top plate on the tap so
 * the bottom plate's parasitic sits on the follower output. With the poly bootstrapped by its well it
 * makes the attenuator nearly flat in frequency. No MIM goes from the tap to vss or onto aref: every
 * femtofarad there slows the tail after a full-swing step (a tap-to-vss unit on each side tripled the

@@ -5,7 +5,8 @@
 * Reference divider: l = 31.8 gives 1.25 times that.
 * The strips sit in an n-well driven from the follower's input (the pin, or the filtered threshold),
 * so their poly capacitance is bootstrapped instead of loading the tap, while the well's own junction
-* capacitance (about 250 fF, from extraction) loads the 50 ohm pin instead of the follower's output.
+* capacitance (317 fF on win in the extraction, wiring included) loads the 50 ohm pin instead of the
+* follower's output.
 
 .subckt strobe_divider top tap vss well w=5.73 l=25.2
 
