@@ -19,9 +19,11 @@ benches/settling.sp: benches/make_settling.py benches/make_decide.py
 test: decks
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the dispersion measurement at typical, with its edge table
+# the main job: the dispersion measurement at typical, with its edge table, on every core
+DISPERSION_JOBS ?= $(shell nproc)
+
 dispersion: decks
-	signoff sim $(CONFIG) dispersion --corner tt
+	DISPERSION_JOBS=$(DISPERSION_JOBS) signoff sim $(CONFIG) dispersion --corner tt
 
 signoff: decks
 	signoff run $(CONFIG)

@@ -136,15 +136,15 @@ CQN qn 0 20f
 .save v(qp) v(qn)
 
 .control
-* trip point: bisect the DC pin level on the first two strobes
+* trip point: bisect the DC pin level on the first two strobes, +-0.2 V to 49 uV
 let lo = vthresh - 0.2
 let hi = vthresh + 0.2
 let step = 0
-while step < 16
+while step < 13
   let mid = (lo + hi) / 2
   alterparam trip = $&mid
   reset
-  tran 5p 8n
+  tran 20p 8n
   let dq = v(qp) - v(qn)
   meas tran dmid find dq at=7.5625n
   if (dmid > 0)

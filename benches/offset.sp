@@ -30,16 +30,16 @@ CQN qn 0 20f
 .save v(qp) v(qn)
 
 .control
-* bisect the DC pin level over +-60 mV to 2 uV
+* bisect the DC pin level over +-60 mV to 29 uV
 let lo = vthresh - 0.06
 let hi = vthresh + 0.06
 let step = 0
 let weakest = 10
-while step < 16
+while step < 12
   let mid = (lo + hi) / 2
   alterparam trip = $&mid
   reset
-  tran 5p 4.6n
+  tran 20p 4.6n
   let dq = v(qp) - v(qn)
   meas tran dmid find dq at=4.5625n
   if (abs(dmid) < weakest)

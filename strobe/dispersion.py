@@ -11,8 +11,8 @@ source crosses the trip point at the same instant in every edge deck, so that th
 earliest bracket point falls a short settle after time zero. The trip search strobes once after a long
 track phase, at a DC level, as the offset bench does.
 
-Each edge is searched twice. A coarse bisection with a 2 ps step limit checks both ends of the bracket and
-narrows the flip to 16 quanta. A fine bisection with a 1 ps step limit then covers twice that width around
+Each edge is searched twice. A coarse bisection checks both ends of the bracket and narrows the flip to
+16 quanta. A fine bisection with the same 5 ps step limit then covers twice that width around
 the coarse cell, on the same time grid, and must not end against either side of its own bracket.
 
 An edge is named DIR_RATEns_SWINGv, for example r_0p5ns_3p0v: rising, 0.5 ns from 10 to 90 %, 3.0 V swing
@@ -74,10 +74,11 @@ TIME_RESOLUTION = 0.25e-12
 # With 2**12 quanta this bracket keeps the 0.244 ps grid of the earlier -500 to 1500 ps bracket.
 BRACKET = (0.0, 1000e-12)
 TRAN_STEP = 1e-12
-# Under the trapezoidal rule a 2 ps limit let one edge at ss_hot stop on "timestep too small" in a latch's
-# internal node. The coarse search uses 2 ps with Gear, and the fine search keeps 1 ps.
-MAX_STEP = 1e-12
-COARSE_STEP = 2e-12
+# Step limit, with Gear integration. On the drawn core at tt a 5 ps limit moved a flip by about 0.2 ps
+# against the 1 ps limit used before, at a third of the CPU time. A 10 ps limit in the coarse search kept
+# the drawn core within its cell but put the ideal track-and-hold of the tests' stand-in 2 ps off.
+MAX_STEP = 5e-12
+COARSE_STEP = MAX_STEP
 COARSE_CELL = 16
 
 # ngspice substitutes $&vector with six significant digits, so tran may stop a few fs short of the exact
@@ -777,7 +778,8 @@ def arguments(argv):
     parser.add_argument("--vddh", default=os.environ.get("SIGNOFF_VDDH"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--out", help="folder of the edge table (default: the work folder)")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DISPERSION_JOBS", "2")),
+                        help="ngspice runs at a time (default: DISPERSION_JOBS, else 2)")
     parser.add_argument("--edges", help="comma list such as r_0p5ns_3p0v,f_3p0ns_0p2v (default: all 18)")
     parser.add_argument("--follower-probes", default="", help="comma list of device current vectors, summed")
     parser.add_argument("--bias-lines", default="", help="comma list of nets such as xdut.vbpi")

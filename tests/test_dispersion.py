@@ -365,7 +365,7 @@ def test_control_loop_saves_only_what_it_reads():
     assert "  save v(qp) v(qn) @m.xdut.xmf[id] v(xdut.vbpi)" in lines
     assert "let disp_high = 8192" in lines
     assert sum(line.strip().startswith("tran ") for line in lines) == 1
-    assert "  tran 1e-12 $&disp_stop 0 1e-12" in lines
+    assert "  tran 1e-12 $&disp_stop 0 5e-12" in lines
     assert "let disp_index = -2" in lines
 
 
