@@ -23,7 +23,8 @@ test: decks
 DISPERSION_JOBS ?= $(shell nproc)
 
 dispersion: decks
-	DISPERSION_JOBS=$(DISPERSION_JOBS) signoff sim $(CONFIG) dispersion --corner tt
+	DISPERSION_JOBS=$(DISPERSION_JOBS) signoff sim $(CONFIG) dispersion --corner tt --out build/dispersion
+	@$(PYTHON) -m strobe.edge_table build/dispersion/spec/dispersion/tt/dispersion_edges.csv
 
 signoff: decks
 	signoff run $(CONFIG)

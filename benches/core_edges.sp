@@ -80,7 +80,7 @@ foreach t1090 0.5 1 3
       end
       alter vi dc = $&v1
       alter @vi[pulse] = [ $&v1 $&v2 $&start $&ramp $&ramp 50n 100n ]
-      tran 1p $&stop 0 2p
+      tran 1p $&stop 0 5p
       let diff = v(lp) - v(ln)
       meas tran tcross when diff=0 cross=1
       let tsource = start + ramp * (trip - v1) / (v2 - v1)
