@@ -32,6 +32,7 @@ setplot noise2
 let vn_in_mv = 1000 * inoise_total
 echo "vn_in_mv = $&vn_in_mv"
 setplot noise1
+wrdata noise_density.txt inoise_spectrum
 let n = length(frequency)
 let k = 0
 let e100m = 1
