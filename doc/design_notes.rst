@@ -218,6 +218,19 @@ script, on f_3p0ns_0p2v and r_0p5ns_3p0v at both corners. It costs about
 but it put r_0p5ns_3p0v at ss_hot one quantum early (489.380 ps), so the fine
 search keeps the 1 ps limit.
 
+Later, on the drawn core, we measured the step limit itself. Single transient
+runs of r_0p5ns_3p0v at tt around its flip (study copies of the edge deck with
+signoff's start-up file) put the flip between 3.17163 and 3.17187 ns with a
+1 ps limit, between 3.1718 and 3.1720 ns with 5 ps, and between 3.172 and
+3.173 ns with 20 ps, at 9.4, 3.0 and 1.9 CPU seconds a run. Both searches now
+use 5 ps. ``DISPERSION_JOBS=3 signoff sim signoff/strobe.toml dispersion
+--corner tt`` on the extracted core then gave every delay within 0.25 ps of
+the whole run at 1 ps (dispersion_ps 100.59 in both), in 5 min 2 s and
+13.7 CPU minutes with other runs sharing the machine, against about 46 CPU
+minutes. A 10 ps limit in the coarse search alone was also tried. The drawn
+core stayed in its cell, but the tests' stand-in, an ideal track-and-hold,
+then ended two fine searches against their bracket, so it was not kept.
+
 Dispersion under a 400 MHz strobe train
 ---------------------------------------
 

@@ -125,7 +125,7 @@ Longer runs outside CI are make targets whose results are kept in doc/runs/
 | offset | signed trip point at the pin minus the threshold, 30 mismatch samples at each threshold |
 | noise | .noise with the master in track, input-referred density integrated from 1 kHz to 2 GHz (an estimate: ngspice has no periodic noise analysis) |
 | leakage | power-down, pin held at 0 to 3.0 V in 0.5 V steps at 100 C, with the input attenuator's well junction |
-| dispersion | strobe/dispersion.py: 18 edges, each strobed 2.5 ns after a strobe that decides its start level, the flip instant bisected to 0.25 ps (coarse with a 2 ps step limit, then fine with 1 ps) |
+| dispersion | strobe/dispersion.py: 18 edges, each strobed 2.5 ns after a strobe that decides its start level, the flip instant bisected to 0.25 ps (a coarse and a fine search, both with a 5 ps step limit) |
 | latch_op | one latch in track at its input common mode: hold-side leak and tail margin |
 | bias_kick | trip shift at the next strobe after a step from a long rest at a rail |
 | core_ramps | zero crossing of ain - aref for the 18 dispersion ramps, RC at ain |
