@@ -454,9 +454,68 @@ core_edges at tt on the extracted core:
    (80.2 to 93.8 over the corners).
 4. Feed-forward units resized to 4.58 um for decide: 95.0 ps.
 
-What is left is capacitance inside the devices (about 42 fF of cs and 9.5 fF
-of each tap sit inside the generated cells) and the preamp's three poles,
-which the schematic did not count. The rows stay pending with these figures.
+We first put what was left down to capacitance inside the devices (about
+42 fF of cs and 9.5 fF of each tap sit inside the generated cells) and the
+preamp's poles. Splitting the chain stage by stage showed otherwise.
+
+Where the core's dispersion comes from
+--------------------------------------
+
+A study on the extracted core at tt (the netlist that signoff simulates, run
+directly with ngspice: an .ac sweep at the trip point, and the core_edges deck
+with the zero crossing timed at every stage) gave this split. The linear model
+built from the .ac data reproduces the 0.2 V edges within 3 ps.
+
+==========================  ======================  ==========================
+stage                       group delay at 10 MHz   spread over the 18 edges
+==========================  ======================  ==========================
+vin to sin                  51.1 ps                 6.2 ps
+sin to ain                  5.6 ps                  (with the next line)
+ain to ain - aref           79.6 ps                 73.3 ps
+to dpa - dpb                82.5 ps                 2.5 ps
+to pa - pb                  86.3 ps                 8.0 ps
+to sa - sb                  88.9 ps                 8.7 ps
+to lp - ln                  93.2 ps                 22.3 ps
+whole core                  487 ps                  94.9 ps
+==========================  ======================  ==========================
+
+The four preamp poles are nearly equal (82 to 93 ps) and spread little. Most
+of the dispersion comes from aref. The pair's common source follows ain at
+0.417 and couples through the aref device's gate-source capacitance onto
+aref, which follows ain as s a / (1 + s b) with a = 78.6 ps and b about
+350 ps (a high-frequency share of 0.22). sref itself hardly moves. On small
+edges this doublet adds 47, 69 and 82 ps at 0.5, 1 and 3 ns, because fast
+edges cut its 350 ps tail short. On 3 V edges it adds only 9 to 14 ps, since
+the aref device stays off until the crossing. The last stage, which saturates
+on large edges, adds the rest. The same kick explains the project row
+core_ramp_spread, which times ain - aref.
+
+Three ways of cancelling the kick were tried on copies of the extracted core
+with ideal kit MIM instances added (no wiring), each timed by core_edges
+(settling at 0.2 / 1.5 / 2.8 V, a dash where not run):
+
+==================================  =====================  ==============  ==============  ===============
+capacitor to aref                   core_edges             settling tt     settling        decide ss_hot
+                                                           (mV)            ss_hot (mV)     0.2 / 1.5 V
+==================================  =====================  ==============  ==============  ===============
+none (drawn core as it was)         95.0 / 100.5 / 100.5   12.0 / 11.4 /   4.9 / 13.8 /    0 / 4
+                                    / 81.4 (four corners)  12.4            4.75
+from the cascode source dpa, 16 fF  71.3 at tt             1.9 / 10.6 /    16.4 / 9.4 /    -
+                                                           14.5            5.2
+from the cascode drain pa, 16 fF    65.2 / 59.0 / 54.3 /   1.9 / 7.2 /     16.0 / 5.3 /    4 / 4
+                                    62.7 (four corners)    10.7            1.3
+from the cascode drain pa, 31 fF    42.4 at tt             8.5 / 5.4 /     35.0 / 21.9 /   -
+                                                           9.0             9.0
+from the stage output outn, 15 fF   82.4 at tt             -               7.2 / 7.4 / -   4 / 0
+==================================  =====================  ==============  ==============  ===============
+
+The capacitor from the ain-side cascode drain, which falls as ain rises,
+cancels the kick in small signal. In large signal the injection is lopsided:
+on the 2.8 V falling step at 0.2 V the off side turns on, pa jumps and pushes
+aref up, and at ss_hot that overshoots a case whose margin was only 4.3 mV. A
+12 fF unit still gave 4 errors at 0.2 V and 4 at 1.5 V. The stage output is
+benign in large signal but saturates at about 0.1 V of pin swing, so it only
+helps the 0.2 V edges.
 
 CI time
 -------
