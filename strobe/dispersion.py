@@ -40,10 +40,14 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from strobe import spice
+from strobe.spice import deck_text
+from strobe.spice import number as _spice_number
+from strobe.spice import trouble as ngspice_trouble
 
 VREF = 1.5
 CENTRE = 1.5
@@ -88,22 +92,10 @@ END_TOLERANCE = 0.1e-12
 # Bisection indices go through $& as well and stay exact only up to six digits.
 MAX_STEPS = 16
 
-SPICEINIT = (
-    "set num_threads=1",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    "set ngbehavior=hsa",
-)
-
-NGSPICE_TROUBLE = re.compile(
-    r"error|aborted|timestep too small|is not available|could not find|unknown subckt|no such",
-    re.IGNORECASE,
-)
-
 CSV_NAME = "dispersion_edges.csv"
 
 
-class DispersionError(Exception):
+class DispersionError(spice.SpiceError):
     pass
 
 
@@ -293,10 +285,6 @@ def parse_output(text):
     return output
 
 
-def ngspice_trouble(text):
-    return [line.strip() for line in text.splitlines() if NGSPICE_TROUBLE.search(line)]
-
-
 @dataclass
 class Bisection:
     low: int
@@ -354,10 +342,6 @@ def replay(output, steps, where, span="of the search", tolerance=END_TOLERANCE, 
 
 
 # decks
-
-def _spice_number(value):
-    return f"{value:.12g}"
-
 
 def _shifted(strobe, offset):
     sign = "-" if offset < 0 else "+"
@@ -490,16 +474,6 @@ def control_lines(steps, stop, stop_step, probes=(), bias_lines=(), max_step=MAX
     return lines
 
 
-def deck_text(title, sources, parameters, bench, control):
-    lines = [f"* {title}"]
-    lines += [f".include {path}" for path in sources]
-    lines += [""]
-    lines += [f".param {name} = {value}" for name, value in parameters]
-    lines += [".options noinit", ""]
-    lines += bench + [""] + control + [".end", ""]
-    return "\n".join(lines)
-
-
 # runs
 
 @dataclass
@@ -541,24 +515,14 @@ class EdgeResult:
 
 
 def run_ngspice(setup, stem, text, where):
-    deck = setup.workdir / f"{stem}.sp"
-    log = setup.workdir / f"{stem}.log"
-    deck.write_text(text)
     try:
-        done = subprocess.run(
-            [setup.ngspice, "-b", deck.name], cwd=setup.workdir, capture_output=True, text=True
-        )
-    except OSError as error:
-        raise DispersionError(f"{where}: could not start {setup.ngspice}: {error}") from None
-    log.write_text(done.stdout + done.stderr)
-    trouble = ngspice_trouble(done.stdout + "\n" + done.stderr)
-    if done.returncode != 0 or trouble:
-        detail = trouble[0] if trouble else f"exit status {done.returncode}"
-        raise DispersionError(f"{where}: ngspice failed ({detail}), see {log}")
+        stdout = spice.run(setup.workdir, stem, text, where, setup.ngspice)
+    except spice.SpiceError as error:
+        raise DispersionError(str(error)) from None
     try:
-        return parse_output(done.stdout)
+        return parse_output(stdout)
     except DispersionError as error:
-        raise DispersionError(f"{where}: {error}, see {log}") from None
+        raise DispersionError(f"{where}: {error}, see {setup.workdir / (stem + '.log')}") from None
 
 
 def find_trip(setup):
@@ -667,11 +631,7 @@ def measure_edge(setup, edge, trip):
 
 
 def measure(setup, edges, jobs):
-    # ngspice reads .spiceinit from its working folder, and signoff leaves none there for a command bench.
-    setup.workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = setup.workdir / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text("\n".join(SPICEINIT) + "\n")
+    spice.prepare(setup.workdir)
 
     trip = find_trip(setup)
     results, errors = {}, []
