@@ -32,11 +32,14 @@ from strobe.spice import number
 
 # time step of the chain; a quarter of it moved no delay by more than 0.1 ps at tt
 STEP = 0.25e-12
-JITTER_STEP = 0.5e-12
+JITTER_STEP = 1e-12
+JITTER_WINDOW = 0.75e-9
 JITTER_EDGES = 10000
 JITTER_RATE = 1e-9
 JITTER_SEED = 20261221
-JITTER_CHUNK = 1000
+JITTER_CHUNK = 2500
+# The .noise density is used up to where the chain's gain has fallen to this fraction of its DC gain.
+NOISE_FLOOR = 0.01
 
 # block-run settings
 # A DC point costs about half a second on the drawn core, so the sweep is coarse over the pair's range and
@@ -457,16 +460,20 @@ class Section:
     """A rational H(s) run on a vector of inputs, in modal form, the input held over each step."""
 
     def __init__(self, fit, step, initial):
-        self.poles, self.residues, self.direct = fit.modes()
-        self.decay = np.exp(self.poles * step)
-        self.drive = (self.decay - 1) / self.poles
-        self.state = np.outer(initial, -1 / self.poles)
-        self.last = np.asarray(initial, dtype=float)
+        poles, residues, self.direct = fit.modes()
+        kind = float if np.all(poles.imag == 0) else complex
+        poles = poles.astype(kind)
+        self.residues = residues.astype(kind)[:, None]
+        self.decay = np.exp(poles * step)[:, None]
+        self.drive = ((self.decay[:, 0] - 1) / poles)[:, None]
+        self.state = np.outer(-1 / poles, initial)
+        self.last = np.array(initial, dtype=float)
 
     def __call__(self, value):
-        self.state = self.state * self.decay + np.outer((self.last + value) / 2, self.drive)
+        self.state *= self.decay
+        self.state += self.drive * ((self.last + value) / 2)
         self.last = value
-        return (self.state @ self.residues).real + self.direct * value
+        return (self.residues * self.state).sum(axis=0).real + self.direct * value
 
 
 # blocks
@@ -537,6 +544,8 @@ class Attenuator:
 
     @property
     def high_ratio(self):
+        if len(self.fit.numerator) < 2:
+            return 0.0
         return float(self.fit.numerator[1] / self.fit.denominator[1])
 
     @property
@@ -607,6 +616,8 @@ class Parameters:
     latch: Latch
     noise_frequency: np.ndarray
     noise_density: np.ndarray
+    chain_response: np.ndarray
+    follower_fit: Rational
     fit_errors: dict = field(default_factory=dict)
     aperture_delta: float = 0.0
 
@@ -681,13 +692,13 @@ def run_edges(parameters, sources, times, step):
     return output
 
 
-def flip_times(times, output, rising, cross, aperture, where):
+def flip_times(times, output, rising, cross, aperture, where, bracket=dispersion.BRACKET):
     """Strobe time at which the decision flips: the first zero of the tracking output after the source's
     crossing, less the aperture. rising gives each row's direction, cross its crossing time."""
     rising = np.asarray(rising, dtype=bool)
     cross = np.broadcast_to(np.asarray(cross, dtype=float), rising.shape)
-    begin = cross + dispersion.BRACKET[0] + aperture
-    end = cross + dispersion.BRACKET[1] + aperture
+    begin = cross + bracket[0] + aperture
+    end = cross + bracket[1] + aperture
     flips = np.empty(len(rising))
     for row in range(len(rising)):
         window = (times >= begin[row]) & (times <= end[row])
@@ -723,6 +734,34 @@ def edge_delays(parameters, edges, trip, step=STEP):
 
 # noise and jitter
 
+def linear_response(parameters, frequency):
+    """The model chain's small-signal response from the source to the master's output."""
+    s = 2j * np.pi * np.asarray(frequency)
+    response = 1 / (1 + s * SOURCE_OHMS * parameters.pin_farad)
+    for fit in (parameters.follower_fit, parameters.attenuator.fit):
+        response = response * fit.response(frequency)
+    response = response * (1 - parameters.kick.fit.response(frequency))
+    for block in (parameters.pair, parameters.shifter, parameters.stage, parameters.latch.track):
+        response = response * block.fit.response(frequency)
+    return response
+
+
+def noise_top(parameters):
+    """Highest frequency at which the measured chain keeps NOISE_FLOOR of its DC gain."""
+    gain = np.abs(parameters.chain_response)
+    below = np.nonzero(gain < NOISE_FLOOR * gain[0])[0]
+    return parameters.noise_frequency[below[0]] if len(below) else parameters.noise_frequency[-1]
+
+
+def model_density(parameters):
+    """The .noise input density, re-referred through the model's own chain so that the master's output sees
+    the measured output density: the fits are good to a few percent of their peak, but far above the chain's
+    bandwidth the input-referred density grows faster than their error falls."""
+    frequency = parameters.noise_frequency
+    return parameters.noise_density * np.abs(parameters.chain_response) / np.abs(linear_response(parameters,
+                                                                                                  frequency))
+
+
 def noise_waveforms(parameters, count, length, step, generator):
     """Rows of pin noise with the .noise density, one independent record per edge.
 
@@ -730,8 +769,8 @@ def noise_waveforms(parameters, count, length, step, generator):
     """
     frequency = np.fft.rfftfreq(length, step)
     bin_width = frequency[1]
-    measured_f, density = parameters.noise_frequency, parameters.noise_density
-    inside = (frequency >= measured_f[0]) & (frequency <= measured_f[-1])
+    measured_f, density = parameters.noise_frequency, model_density(parameters)
+    inside = (frequency >= measured_f[0]) & (frequency <= measured_f[-1]) & (frequency <= noise_top(parameters))
     psd = np.zeros(len(frequency))
     psd[inside] = np.exp(np.interp(np.log(frequency[inside]), np.log(measured_f), np.log(density**2)))
     scale = length / 2 * np.sqrt(psd * bin_width)
@@ -753,7 +792,7 @@ def jitter(parameters, swing, trip, count=JITTER_EDGES, step=JITTER_STEP, seed=J
     start = 0.6e-9
     edges = [Edge("r", JITTER_RATE, swing), Edge("f", JITTER_RATE, swing)]
     placed = [(edge.pwl(start), dispersion.pwl_crossing(edge.pwl(start), trip)) for edge in edges]
-    stop = max(cross for _, cross in placed) + dispersion.BRACKET[1] + abs(parameters.latch.aperture) + 0.1e-9
+    stop = max(cross for _, cross in placed) + JITTER_WINDOW + abs(parameters.latch.aperture) + step
     times = np.arange(0.0, stop, step)
     clean = np.array([np.interp(times, *zip(*points)) for points, _ in placed])
     delays = [[], []]
@@ -764,7 +803,7 @@ def jitter(parameters, swing, trip, count=JITTER_EDGES, step=JITTER_STEP, seed=J
         output = run_edges(parameters, sources, times, step)
         cross = np.array([placed[d][1] for d in direction])
         flips = flip_times(times, output, direction == 0, cross, parameters.latch.aperture,
-                           lambda row: f"jitter edge {first + row} at {swing:g} V")
+                           lambda row: f"jitter edge {first + row} at {swing:g} V", (0.0, JITTER_WINDOW))
         for d in (0, 1):
             delays[d].extend((flips - cross)[direction == d])
     spread = [np.var(values) for values in delays]
@@ -829,6 +868,16 @@ def parse_runs(workdir, outputs, setup):
                                   blocking=name == "kick")
         errors[name] = fit_error(fits[name], frequency, response[name], FIT_TOP)
 
+    # the measured chain at the .noise frequencies, from the source to the master's output
+    measured = 1 / (1 + SOURCE_OHMS * response["admittance"]) * (1 - response["kick"])
+    for name in ("follower", "attenuator", "pair", "shifter", "stage", "latch"):
+        measured = measured * response[name]
+    if noise["frequency"][0] < frequency[0] * 0.99 or noise["frequency"][-1] > frequency[-1] * 1.01:
+        raise ModelError("comparator run: the .noise sweep reaches beyond the .ac sweep")
+    where = np.log(noise["frequency"])
+    chain_response = (np.interp(where, np.log(frequency), measured.real)
+                      + 1j * np.interp(where, np.log(frequency), measured.imag))
+
     # pin
     low = frequency <= PIN_TOP
     pin_farad = float(np.median(response["admittance"][low].imag / (2 * np.pi * frequency[low])))
@@ -871,16 +920,22 @@ def parse_runs(workdir, outputs, setup):
         raise ModelError("latch aperture run: the strobe before the step does not hold the old level")
     first, quantum = aperture_grid()
     delta = first + (result.low + result.high) / 2 * quantum - LATCH_STEP_TIME
-    levels = REGENERATION_LEVELS
-    regeneration_time = (regeneration["regeneration_high"] - regeneration["regeneration_low"]) / math.log(
-        levels[1] / levels[0])
-    if regeneration_time <= 0 or regeneration["held"] <= levels[1]:
-        raise ModelError("latch regeneration run: the latch does not regenerate a small input")
+    regeneration_time, held = regeneration_figures(regeneration)
     aperture = track_zero(track, STEP) - delta
-    latch = Latch(track, float(aperture), float(regeneration_time), float(regeneration["held"]))
+    latch = Latch(track, float(aperture), regeneration_time, held)
 
     return Parameters(pin_farad, follower, attenuator, reference, Kick(fits["kick"], pair.limiter.limit), pair, shifter, stage, latch,
-                      noise["frequency"], noise["inoise_spectrum"], errors, float(delta))
+                      noise["frequency"], noise["inoise_spectrum"], chain_response, fits["follower"], errors,
+                      float(delta))
+
+
+def regeneration_figures(values):
+    """Regeneration time constant from the two crossing times of the latch output, and the held swing."""
+    low, high = REGENERATION_LEVELS
+    time = (values["regeneration_high"] - values["regeneration_low"]) / math.log(high / low)
+    if time <= 0 or values["held"] <= high or values["regeneration_low"] <= REGENERATION_STROBE:
+        raise ModelError("latch regeneration run: the latch does not regenerate a small input after the strobe")
+    return float(time), float(values["held"])
 
 
 def track_zero(track, step):
