@@ -57,6 +57,9 @@ REGENERATION_START = 0.1e-3
 REGENERATION_STROBE = 1e-9
 REGENERATION_LEVELS = (5e-3, 50e-3)
 MASTER_WIRE_FARADS = 8e-15
+MISMATCH_COPIES = 12
+MISMATCH_BLOCKS = ("follower", "divider", "pair", "shifter", "stage", "latch")
+DIVIDER_VALUES = ("divider_current", "reference_current", "sin", "ain", "aref")
 AC_POINTS = 20
 AC_BAND = (1e6, 20e9)
 PREAMP_ORDER = 3
@@ -290,6 +293,48 @@ def regeneration_deck(setup, vcm):
     return spice.deck_text("nelda-strobe model, latch regeneration", setup.sources, [], bench, control)
 
 
+def mismatch_deck(setup, nodes, sin_v, vcm, divider_ohm, reference_ohm):
+    """MISMATCH_COPIES of each matched block with the kit's mismatch on, each copy drawing its own devices.
+
+    The followers drive ideal loads equal to their attenuators, the cores sit on ideal follower outputs and
+    the master latches track an ideal balanced input, so every copy's output offset belongs to its block.
+    """
+    level = number(sin_v)
+    bench = supply_lines(setup.vdd, setup.vddh) + [
+        f"Vin vin 0 {number(VREF)}",
+        f"Vsin sin 0 {level}",
+        f"Vlatch lin 0 {number(vcm)}",
+        f"Vstbp stbp 0 {number(setup.vdd + dispersion.STROBE_LOW)}",
+        f"Vstbn stbn 0 {number(setup.vdd + dispersion.STROBE_HIGH)}",
+    ]
+    control = [".control", "op"]
+    for copy in range(MISMATCH_COPIES):
+        bench += [f"xin{copy}_{unit} vin fin{copy} vbpf vddh 0 strobe_follower" for unit in range(1, 6)]
+        bench += [f"xref{copy}_{unit} vin fref{copy} vbpf vddh 0 strobe_follower" for unit in range(1, 5)]
+        bench += [
+            f"Rin{copy} fin{copy} 0 {number(divider_ohm)}",
+            f"Rref{copy} fref{copy} 0 {number(reference_ohm)}",
+            f"xcore{copy} sin sin outp{copy} outn{copy} vbpt vbps vbn vddh vdd 0 vin vin strobe_core",
+            f"xlatch{copy} lin lin stbp stbn mp{copy} mn{copy} vbn vdd 0 strobe_latch",
+        ]
+        core = f"xcore{copy}."
+        pa, pb = (nodes[name].replace("xdut.xcore.", core) for name in ("pa", "pb"))
+        sa, sb = (nodes[name].replace("xdut.xcore.", core) for name in ("sa", "sb"))
+        vectors = {
+            "follower": f"v(fin{copy}) - v(fref{copy})",
+            "divider": f"v({core}ain) - v({core}aref)",
+            "pair": f"{pa} - {pb}",
+            "shifter": f"{sa} - {sb}",
+            "stage": f"v(outp{copy}) - v(outn{copy})",
+            "latch": f"v(mp{copy}) - v(mn{copy})",
+        }
+        for name, vector in vectors.items():
+            control += [f"let mm = {vector}", f"echo {PREFIX} {name}_{copy} $&mm"]
+    control += [f"echo {PREFIX} done", ".endc"]
+    return spice.deck_text("nelda-strobe model, mismatch", setup.sources, [("MC_MM_SWITCH", "1")], bench,
+                           control)
+
+
 # reading the block runs
 
 def scalars(text, names, where):
@@ -454,6 +499,14 @@ class Limiter:
         if math.isinf(self.limit):
             return self.gain * (x - self.offset)
         return self.gain * self.limit * np.tanh((x - self.offset) / self.limit)
+
+    def inverse(self, y, where):
+        if math.isinf(self.limit):
+            return self.offset + y / self.gain
+        ratio = y / (self.gain * self.limit)
+        if np.any(np.abs(ratio) >= 0.95):
+            raise ModelError(f"{where}: an output offset drives the block into its limit")
+        return self.offset + self.limit * np.arctanh(ratio)
 
 
 class Section:
@@ -620,6 +673,7 @@ class Parameters:
     follower_fit: Rational
     fit_errors: dict = field(default_factory=dict)
     aperture_delta: float = 0.0
+    offsets: dict = field(default_factory=dict)
 
 
 # the chain in time
@@ -850,7 +904,7 @@ def parse_runs(workdir, outputs, setup):
     """Parameters from the block runs' output and files, in workdir."""
     workdir = Path(workdir)
     chain = scalars(outputs["chain"], [f"op_{name}" for name in chain_nodes(True)], "comparator run")
-    divider = scalars(outputs["divider"], ["divider_current", "sin", "ain", "aref"], "attenuator run")
+    divider = scalars(outputs["divider"], DIVIDER_VALUES, "attenuator run")
     regeneration = scalars(outputs["regeneration"], ["regeneration_low", "regeneration_high", "held", "start"],
                            "latch regeneration run")
     follower_data = table(workdir / "model_follower.txt", ["vsg", "follower", "source"], "follower run")
@@ -924,9 +978,40 @@ def parse_runs(workdir, outputs, setup):
     aperture = track_zero(track, STEP) - delta
     latch = Latch(track, float(aperture), regeneration_time, held)
 
+    mismatch = scalars(outputs["mismatch"], [f"{block}_{copy}" for block in MISMATCH_BLOCKS
+                                             for copy in range(MISMATCH_COPIES)], "mismatch run")
+    offsets = offset_shares(mismatch, fits["follower"].gain, attenuator.ratio, (pair, shifter, stage, track))
+
     return Parameters(pin_farad, follower, attenuator, reference, Kick(fits["kick"], pair.limiter.limit), pair, shifter, stage, latch,
                       noise["frequency"], noise["inoise_spectrum"], chain_response, fits["follower"], errors,
-                      float(delta))
+                      float(delta), offsets)
+
+
+def offset_shares(values, follower_gain, ratio, stages):
+    """Each block's mismatch offset at the pin, sigma over the copies of the mismatch run.
+
+    A block's input offset is its copy's output offset taken back through its own limiter, less the offset
+    that its input already carried; the gains in front of it then refer it to the pin. The latch is taken in
+    track, so the cross-coupled pair's offset, which acts only at the strobe, is not in it.
+    """
+    pair, shifter, stage, track = stages
+    shares = {block: [] for block in MISMATCH_BLOCKS}
+    for copy in range(MISMATCH_COPIES):
+        def value(block):
+            return values[f"{block}_{copy}"]
+
+        where = f"mismatch run, copy {copy}"
+        front = follower_gain * ratio
+        shares["follower"].append(value("follower") / follower_gain)
+        shares["divider"].append(value("divider") / front)
+        shares["pair"].append((pair.limiter.inverse(value("pair"), where) - value("divider")) / front)
+        front *= pair.limiter.gain
+        shares["shifter"].append((shifter.limiter.inverse(value("shifter"), where) - value("pair")) / front)
+        front *= shifter.limiter.gain
+        shares["stage"].append((stage.limiter.inverse(value("stage"), where) - value("shifter")) / front)
+        front *= stage.limiter.gain
+        shares["latch"].append(track.limiter.inverse(value("latch"), where) / front)
+    return {block: float(np.std(share, ddof=1)) for block, share in shares.items()}
 
 
 def regeneration_figures(values):
@@ -963,9 +1048,14 @@ def block_runs(setup):
         outputs["chain"] = chain.result()
         operating = scalars(outputs["chain"], [f"op_{name}" for name in nodes], "comparator run")
         vcm = (operating["op_lp"] + operating["op_ln"]) / 2
-        aperture = pool.submit(run_block, setup, "model_aperture", aperture_deck(setup, vcm), "latch aperture run")
         outputs["divider"] = run_block(setup, "model_divider", divider_deck(setup, operating["op_sin"]),
                                        "attenuator run")
+        divider = scalars(outputs["divider"], DIVIDER_VALUES, "attenuator run")
+        aperture = pool.submit(run_block, setup, "model_aperture", aperture_deck(setup, vcm), "latch aperture run")
+        loads = [divider["sin"] / divider[name] for name in ("divider_current", "reference_current")]
+        outputs["mismatch"] = run_block(setup, "model_mismatch",
+                                        mismatch_deck(setup, nodes, operating["op_sin"], vcm, *loads),
+                                        "mismatch run")
         outputs["regeneration"] = run_block(setup, "model_regeneration", regeneration_deck(setup, vcm),
                                             "latch regeneration run")
         outputs["aperture"] = aperture.result()
@@ -1011,7 +1101,7 @@ def parameter_lines(parameters, trip):
               for index, tau in enumerate(parameters.kick.fit.time_constants(), start=1)]
     for name, block in (("pair", parameters.pair), ("shifter", parameters.shifter), ("stage", parameters.stage),
                         ("latch_track", latch.track)):
-        lines += [(f"{name}_gain", block.limiter.gain, 4), (f"{name}_offset_mv", block.limiter.offset * 1e3, 3)]
+        lines += [(f"{name}_gain", block.limiter.gain, 4), (f"{name}_dc_offset_mv", block.limiter.offset * 1e3, 3)]
         if not math.isinf(block.limiter.limit):
             lines.append((f"{name}_limit_mv", block.limiter.limit * 1e3, 2))
         poles, _, _ = block.fit.modes()
@@ -1030,6 +1120,10 @@ def parameter_lines(parameters, trip):
         ("latch_memory", math.exp(-dispersion.STROBE_PERIOD / 2 / latch_track_tau(latch)), 9),
     ]
     lines += [(f"fit_error_{name}_pct", error * 100, 2) for name, error in parameters.fit_errors.items()]
+    if parameters.offsets:
+        lines += [(f"offset_{block}_sigma_mv", sigma * 1e3, 3) for block, sigma in parameters.offsets.items()]
+        total = math.sqrt(sum(sigma**2 for sigma in parameters.offsets.values()))
+        lines += [("offset_sigma_mv", total * 1e3, 3), ("offset_systematic_mv", (trip - VREF) * 1e3, 3)]
     return [f"{name} = {fixed(value, digits)}" for name, value, digits in lines]
 
 
