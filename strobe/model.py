@@ -1,11 +1,12 @@
 """Behavioural model of the strobe comparator, with its parameters from block runs at the run's corner.
 
-The chain is the pin's RC, the input follower with its slew limit, the compensated attenuator, the preamp
-(a tanh with the pair's tail current, then its poles) and the master latch (a tracking pole, the aperture and
-regeneration). Four short block runs set the parameters: the follower's DC sweep, the attenuator's DC run,
-the whole comparator in track (.op, .ac, .noise and a DC sweep, with each block's transfer read between its
-own nodes) and the latch alone under the strobe train. The 18 edges of strobe/dispersion.py are then run
-through the chain in the time domain, with the same trip point, delay and dispersion definitions.
+The chain is the pin's RC, the input follower with its slew limit, the compensated attenuator with the
+pair's kick on aref, the preamp (pair, shifters and stage, each a limiter and its .ac response) and the
+master latch (a tracking pole, its aperture and regeneration). Each block's parameters come from short runs
+of the kit's models at the corner: the follower's DC sweep, the attenuators' DC run, the comparator in track
+(.op, .ac, .noise and a DC sweep, each block's transfer read between its own nodes), the latch under the
+strobe train, and a mismatch run. The 18 edges of strobe/dispersion.py then go through the chain in the
+time domain, with the same trip search, delay and dispersion definitions.
 
 | Name | Unit | Value |
 |---|---|---|
@@ -13,7 +14,8 @@ through the chain in the time domain, with the same trip point, delay and disper
 | delay_EDGE_ps | ps | model delay of one edge |
 | jitter_SWINGv_ps, jitter_ps | ps | rms delay over 10,000 noisy 1 ns edges of one swing, and the worst swing |
 | offset_sigma_mv | mV | mismatch offset at the pin, each block's share referred through the chain's gain |
-| PARAMETER_UNIT | | every parameter of the chain, as measured at the run's corner |
+| offset_BLOCK_sigma_mv | mV | one block's share of it |
+| PARAMETER_UNIT | | every other parameter of the chain, as measured at the run's corner |
 """
 
 import argparse
@@ -30,13 +32,14 @@ from strobe import dispersion, spice
 from strobe.dispersion import SOURCE_OHMS, VREF, Edge
 from strobe.spice import number
 
-# time step of the chain; a quarter of it moved no delay by more than 0.1 ps at tt
+# Time step of the chain. At tt a quarter of it moved no delay by more than 0.1 ps, and the jitter runs'
+# 1 ps step moved none by more than 0.5 ps.
 STEP = 0.25e-12
 JITTER_STEP = 1e-12
 JITTER_WINDOW = 0.75e-9
 JITTER_EDGES = 10000
 JITTER_RATE = 1e-9
-JITTER_SEED = 20261221
+JITTER_SEED = 1
 JITTER_CHUNK = 2500
 # The .noise density is used up to where the chain's gain has fallen to this fraction of its DC gain.
 NOISE_FLOOR = 0.01
@@ -56,15 +59,16 @@ LATCH_STEPS = 11
 REGENERATION_START = 0.1e-3
 REGENERATION_STROBE = 1e-9
 REGENERATION_LEVELS = (5e-3, 50e-3)
+# the top level's wire load on mp and mn
 MASTER_WIRE_FARADS = 8e-15
 MISMATCH_COPIES = 12
 MISMATCH_BLOCKS = ("follower", "divider", "pair", "shifter", "stage", "latch")
 DIVIDER_VALUES = ("divider_current", "reference_current", "sin", "ain", "aref")
 AC_POINTS = 20
 AC_BAND = (1e6, 20e9)
-PREAMP_ORDER = 3
 
 FOLLOWER_UNITS = 5
+REFERENCE_UNITS = 4
 PREFIX = "MODEL"
 
 
@@ -282,7 +286,7 @@ def regeneration_deck(setup, vcm):
         f"meas tran regeneration_high when difference={number(high)} cross=1",
         "let last = length(time) - 1",
         "let held = difference[last]",
-        f"let start = difference[0]",
+        "let start = difference[0]",
         f"echo {PREFIX} regeneration_low $&regeneration_low",
         f"echo {PREFIX} regeneration_high $&regeneration_high",
         f"echo {PREFIX} held $&held",
@@ -309,8 +313,8 @@ def mismatch_deck(setup, nodes, sin_v, vcm, divider_ohm, reference_ohm):
     ]
     control = [".control", "op"]
     for copy in range(MISMATCH_COPIES):
-        bench += [f"xin{copy}_{unit} vin fin{copy} vbpf vddh 0 strobe_follower" for unit in range(1, 6)]
-        bench += [f"xref{copy}_{unit} vin fref{copy} vbpf vddh 0 strobe_follower" for unit in range(1, 5)]
+        bench += [f"xin{copy}_{unit} vin fin{copy} vbpf vddh 0 strobe_follower" for unit in range(FOLLOWER_UNITS)]
+        bench += [f"xref{copy}_{unit} vin fref{copy} vbpf vddh 0 strobe_follower" for unit in range(REFERENCE_UNITS)]
         bench += [
             f"Rin{copy} fin{copy} 0 {number(divider_ohm)}",
             f"Rref{copy} fref{copy} 0 {number(reference_ohm)}",
@@ -376,13 +380,13 @@ def table(path, columns, where, minimum=2):
     if header[1:] != list(columns):
         raise ModelError(f"{where}: {path.name} has the columns {' '.join(header[1:])}, not {' '.join(columns)}")
     rows = []
-    for number_, line in enumerate(lines[1:], start=2):
+    for line_number, line in enumerate(lines[1:], start=2):
         try:
             row = [float(item) for item in line.split()]
         except ValueError:
             row = []
         if len(row) != len(header) or not all(math.isfinite(item) for item in row):
-            raise ModelError(f"{where}: {path.name} line {number_} is garbled")
+            raise ModelError(f"{where}: {path.name} line {line_number} is garbled")
         rows.append(row)
     if len(rows) < minimum:
         raise ModelError(f"{where}: {path.name} has {len(rows)} rows, fewer than {minimum}")

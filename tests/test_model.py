@@ -227,3 +227,25 @@ def test_command_fails_clearly(tmp_path, capsys, output, message):
     assert message in captured.err
     assert captured.out == ""
     assert (tmp_path / "run" / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
+
+
+def test_offset_shares_refer_each_block_to_the_pin():
+    pair = model.Stage(model.Limiter(-3.0, 0.0, 0.3), unity())
+    shifter = model.Stage(model.Limiter(0.9, 0.0), unity())
+    stage = model.Stage(model.Limiter(-3.0, 0.0, 0.13), unity())
+    track = model.Stage(model.Limiter(2.5, 0.0, 0.17), unity())
+    follower_gain, ratio = 0.9, 0.6
+    values = {}
+    for copy in range(model.MISMATCH_COPIES):
+        # only the pair has mismatch, +-1 mV at its input
+        divider = 0.0
+        pair_out = float(pair.limiter(np.array(divider + (1e-3 if copy % 2 else -1e-3))))
+        shifter_out = float(shifter.limiter(np.array(pair_out)))
+        stage_out = float(stage.limiter(np.array(shifter_out)))
+        values.update({f"follower_{copy}": 0.0, f"divider_{copy}": divider, f"pair_{copy}": pair_out,
+                       f"shifter_{copy}": shifter_out, f"stage_{copy}": stage_out, f"latch_{copy}": 0.0})
+    shares = model.offset_shares(values, follower_gain, ratio, (pair, shifter, stage, track))
+    spread = np.std([1e-3, -1e-3] * (model.MISMATCH_COPIES // 2), ddof=1)
+    assert shares["pair"] == pytest.approx(spread / (follower_gain * ratio), rel=1e-6)
+    for block in ("follower", "divider", "shifter", "stage", "latch"):
+        assert shares[block] == pytest.approx(0.0, abs=1e-9)
