@@ -904,7 +904,7 @@ def follower_table(data, where):
     return vsg, current, source
 
 
-def parse_runs(workdir, outputs, setup):
+def parse_runs(workdir, outputs):
     """Parameters from the block runs' output and files, in workdir."""
     workdir = Path(workdir)
     chain = scalars(outputs["chain"], [f"op_{name}" for name in chain_nodes(True)], "comparator run")
@@ -948,6 +948,7 @@ def parse_runs(workdir, outputs, setup):
     op_sin = chain["op_sin"]
     source_amps = slope * op_sin + intercept
     gm = float(np.interp(op_sin - VREF, vsg[1:], np.diff(current) / np.diff(vsg)))
+    # sin/vin = (gm + s Cgs)/(G + s (Csin + Cgs)), with G = gm/H(0)
     fit = fits["follower"]
     conductance = gm / fit.gain
     gate_farad = fit.numerator[1] / fit.numerator[0] * FIT_UNIT * gm
@@ -958,7 +959,8 @@ def parse_runs(workdir, outputs, setup):
                         float(sin_farad), float(gate_farad))
 
     attenuator = Attenuator(fits["attenuator"], float(divider_ohm))
-    reference = float(attenuator.ratio * follower.settled(np.array([VREF]))[0] - (chain["op_ain"] - chain["op_aref"]))
+    balance = chain["op_ain"] - chain["op_aref"]
+    reference = float(attenuator.ratio * follower.settled(np.array([VREF]))[0] - balance)
 
     # preamp and latch in track
     def limited(name, x, y):
@@ -973,10 +975,12 @@ def parse_runs(workdir, outputs, setup):
 
     # latch aperture and regeneration
     output = dispersion.parse_output(outputs["aperture"])
-    result = dispersion.replay(output, LATCH_STEPS, "latch aperture run", tolerance=1e-5 * 5e-9)
+    first, quantum = aperture_grid()
+    stop = first + quantum * 2**LATCH_STEPS + dispersion.READ_DELAY
+    tolerance = max(dispersion.END_TOLERANCE, 1e-5 * stop)
+    result = dispersion.replay(output, LATCH_STEPS, "latch aperture run", tolerance=tolerance)
     if result.first != -1:
         raise ModelError("latch aperture run: the strobe before the step does not hold the old level")
-    first, quantum = aperture_grid()
     delta = first + (result.low + result.high) / 2 * quantum - LATCH_STEP_TIME
     regeneration_time, held = regeneration_figures(regeneration)
     aperture = track_zero(track, STEP) - delta
@@ -986,7 +990,8 @@ def parse_runs(workdir, outputs, setup):
                                              for copy in range(MISMATCH_COPIES)], "mismatch run")
     offsets = offset_shares(mismatch, fits["follower"].gain, attenuator.ratio, (pair, shifter, stage, track))
 
-    return Parameters(pin_farad, follower, attenuator, reference, Kick(fits["kick"], pair.limiter.limit), pair, shifter, stage, latch,
+    kick = Kick(fits["kick"], pair.limiter.limit)
+    return Parameters(pin_farad, follower, attenuator, reference, kick, pair, shifter, stage, latch,
                       noise["frequency"], noise["inoise_spectrum"], chain_response, fits["follower"], errors,
                       float(delta), offsets)
 
@@ -1064,7 +1069,7 @@ def block_runs(setup):
                                             "latch regeneration run")
         outputs["aperture"] = aperture.result()
     try:
-        return parse_runs(setup.workdir, outputs, setup)
+        return parse_runs(setup.workdir, outputs)
     except spice.SpiceError as error:
         raise ModelError(str(error)) from None
 

@@ -198,10 +198,11 @@ def test_unfinished_run_fails():
 def test_missing_block_files_fail(tmp_path):
     outputs = {name: "MODEL done" for name in ("chain", "divider", "regeneration", "aperture", "follower")}
     outputs["chain"] = "\n".join([f"MODEL op_{name} 1.5" for name in model.chain_nodes(True)] + ["MODEL done"])
-    outputs["divider"] = "MODEL divider_current 1e-3\nMODEL reference_current 8e-4\nMODEL sin 2.7\nMODEL ain 1.6\nMODEL aref 1.6\nMODEL done"
+    outputs["divider"] = "\n".join(["MODEL divider_current 1e-3", "MODEL reference_current 8e-4", "MODEL sin 2.7",
+                                    "MODEL ain 1.6", "MODEL aref 1.6", "MODEL done"])
     outputs["regeneration"] = (CASES / "model_regeneration.log").read_text()
     with pytest.raises(model.ModelError, match="follower run: model_follower.txt is missing"):
-        model.parse_runs(tmp_path, outputs, None)
+        model.parse_runs(tmp_path, outputs)
 
 
 # the command
