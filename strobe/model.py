@@ -583,8 +583,8 @@ class Follower:
         return sin + net / (total / dt + 1 / self.source_ohm + 1 / self.divider_ohm + slope)
 
     def slew(self, sin):
-        """Slew limit of a rise at sin, V/s, with the follower cut off."""
-        return (self.source(sin) - sin / self.divider_ohm) / (self.sin_farad + self.gate_farad)
+        """Slew limit of a rise at sin, V/s, with the follower cut off and its gate moving with sin."""
+        return (self.source(sin) - sin / self.divider_ohm) / self.sin_farad
 
 
 @dataclass

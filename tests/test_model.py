@@ -161,7 +161,7 @@ def test_follower_table():
     assert list(vsg) == [1.05, 1.2, 1.3, 1.4]
     follower = model.Follower(vsg, current, 2.3e-3, 2.75, 1e12, 3750.0, 200e-15, 100e-15)
     assert follower.device(np.array([1.0]))[0][0] == 0.0
-    assert follower.slew(2.75) == pytest.approx((2.3e-3 - 2.75 / 3750.0) / 300e-15)
+    assert follower.slew(2.75) == pytest.approx((2.3e-3 - 2.75 / 3750.0) / 200e-15)
 
 
 @pytest.mark.parametrize("name, message", [
