@@ -32,10 +32,10 @@ from strobe import dispersion, spice
 from strobe.dispersion import SOURCE_OHMS, VREF, Edge
 from strobe.spice import number
 
-# Time step of the chain. At tt a quarter of it moved no delay by more than 0.1 ps, and the jitter runs'
-# 1 ps step moved none by more than 0.5 ps.
+# Time step of the chain. At tt a quarter of it moved no delay by more than 0.1 ps. The jitter runs take
+# 2 ps, which moved the jitter at tt by 1 % against 1 ps at half the CPU time.
 STEP = 0.25e-12
-JITTER_STEP = 1e-12
+JITTER_STEP = 2e-12
 JITTER_WINDOW = 0.75e-9
 JITTER_EDGES = 10000
 JITTER_RATE = 1e-9
