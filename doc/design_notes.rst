@@ -532,3 +532,50 @@ configuration ended SIGNOFF OPEN after 17 min and the comparator SIGNOFF
 OPEN, the verdict signoff returns with exit 0, and the script ran to its
 pending list. The next step for CI time is a dispersion search that needs
 fewer transient runs an edge.
+
+The model
+=========
+
+``strobe/model.py`` is the comparator as a chain of block equations, run in
+time on the 18 dispersion edges with the same trip search, delay and
+dispersion definitions as ``strobe/dispersion.py``. Its parameters come from
+block runs that the command makes at the corner (``signoff sim
+signoff/strobe.toml model``), on the extracted core:
+
+==================  =============================================  ==========================================
+block               equation                                       block run
+==================  =============================================  ==========================================
+pin                 50 ohm times the pin capacitance               .ac of the comparator in track (admittance)
+follower            C_sin dsin/dt = I_src - sin/R_div - I_f        follower units on a swept sink (I_f(Vsg),
+                    + C_gs dvin/dt, I_f = 0 below cut-off          source), .ac sin/vin for C_sin and C_gs
+attenuator          ain/sin = (k + s tau k_hf)/(1 + s tau)         attenuators on ideal sources (.op),
+                                                                   .ac ain/sin
+aref kick           aref = V_tap + K(s) Vp tanh((ain - V_tap)/Vp)  .ac aref/ain
+pair, shifter,      H(s) A V tanh((x - x0)/V), no limit in the     .ac of each block between its own nodes,
+stage               shifter                                        two DC sweeps
+latch               tracking pole, then v0 exp(t/tau_reg) from     master and slave under the 400 MHz strobe
+                    the strobe plus the aperture                   train against a 100 mV step, and one
+                                                                   strobe on 0.1 mV
+offset              each block's copy offset through its limiter,  12 copies of each block with the kit's
+                    referred to the pin through the gains ahead    mismatch on, the header's seed
+noise, jitter       the .noise input density, re-referred through  .noise of the comparator in track
+                    the model's chain, 10,000 seeded 1 ns edges
+==================  =============================================  ==========================================
+
+At tt the model gives 104.63 ps against the transistors' 100.59 ps (a first
+run of the bench on the same cells, and ``make dispersion``), within the
+15 ps of the goal. Part of that agreement is two errors that cancel. The
+model's lag at ain - aref over the 18 ramps spreads 57 ps where core_ramps
+gives about 78 ps, and its preamp limiting adds about as much more than the
+transistors do. The saturated drive of the aref kick uses the pair's limit,
+which is taken from the pair's fit rather than measured on its own. The
+latch's memory of the earlier strobe is not modelled. The other corners gave
+125.84 ps at ss_hot (112.79 ps on the transistors), 122.20 at ss_cold and
+85.47 at ff_cold.
+
+The jitter of the 0.2 V edges, 2.37 ps at tt, misses the stretch row of 2 ps
+(1.0 V edges give 0.51 ps and 3.0 V edges 0.19 ps). ngspice has no periodic
+noise analysis, so the density comes from .noise with the master in track,
+and noise below about 250 MHz is drawn as one level an edge. The model's
+offset, 5.69 mV at tt from 12 copies a block (about 20 % uncertain), agrees
+with the 30-sample run of the offset bench at 1.5 V (5.41 mV).
