@@ -13,13 +13,26 @@ XFREF2 vrefi sref vbpf vddh vss strobe_follower
 XFREF3 vrefi sref vbpf vddh vss strobe_follower
 XFREF4 vrefi sref vbpf vddh vss strobe_follower
 
-* threshold filter, 10 kohm and 3.6 pF (36 ns): the threshold is DC, and whatever noise the source
+* threshold filter, 10 kohm and 7.2 pF (72 ns): the threshold is DC, and whatever noise the source
 * driving vref carries would otherwise reach the pair unfiltered
+* Four units, not two: the reference followers' gates put about 5 % of a common kick on sref onto a
+* 3.6 pF vrefi, and the filter holds it for tens of ns. 7.2 pF halves that share.
 XRVREF vref vrefi vss sky130_fd_pr__res_high_po w=1.41 l=43
 XCVREF1 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVREF2 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVREF3 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVREF4 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-XCORE sin sref lp ln vbpt vbps vbn vddh vdd vss vin vrefi strobe_core
+* reference follower load, 3.6 pF
+* With the reference attenuator's well on sref its poly no longer shunts the follower's noise at the
+* tap, which raised the noise at ss_hot by about 7 uV. Two units take it back to 0.790 mV.
+XCSREF1 sref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSREF2 sref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* The reference attenuator's well hangs on sref, not on vrefi. On vrefi its poly and junction put
+* part of every common kick on sref onto the filter, and they slow aref's recovery from the pair's
+* gate charge.
+XCORE sin sref lp ln vbpt vbps vbn vddh vdd vss vin sref strobe_core
 
 * master latches on the rise of stbp, slave on its fall
 XMASTER lp ln stbp stbn mp mn vbn vdd vss strobe_latch
