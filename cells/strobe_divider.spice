@@ -3,10 +3,10 @@
 * parallel strips, and every strip is its own instance so each draws its own mismatch.
 * Input divider: l = 25.2 gives 1.5 kohm a strip, 750 ohm a unit, 3.75 kohm in all (0.9 kohm Thevenin).
 * Reference divider: l = 31.8 gives 1.25 times that.
-* The strips sit in an n-well driven from the follower's input (the pin, or the filtered threshold),
-* so their poly capacitance is bootstrapped instead of loading the tap, while the well's own junction
+* The strips sit in an n-well of their own (port well). The input divider's well is driven from the
+* pin, so its poly capacitance is bootstrapped instead of loading the tap, while the well's junction
 * capacitance (317 fF on win in the extraction, wiring included) loads the 50 ohm pin instead of the
-* follower's output.
+* follower's output. The reference divider's well sits on sref.
 
 .subckt strobe_divider top tap vss well w=5.73 l=25.2
 

@@ -322,13 +322,52 @@ The first extraction put 366 fF on sin, mostly the n-well under the input
 attenuator's strips, which the first cut had tied to sin to bootstrap the
 poly. On the 0.5 ns, 3.0 V rise the follower then ran out of current, and
 core_edges gave 129 to 162 ps against 80 ps (extracted, four corners). The
-wells are now tied to the followers' inputs (the pin for the input
-attenuator, the filtered threshold for the reference one). The poly still
+wells were then tied to the followers' inputs (the pin for the input
+attenuator, the filtered threshold for the reference one, which later moved
+to sref, see below). The poly still
 moves with its strips, but the junction capacitance (about 225 fF at 3 V)
 loads the 50 ohm pin instead of sin. sin fell to 73 fF, and core_edges at tt
 from 155 to 96 ps. The pin now carries the well's junction: the leakage bench
 adds it from the kit's deep n-well junction model at the drawn size, 1.4 nA
 at 3.0 V and 100 C, within the 10 nA row.
+
+Trip shift after a step from a rail
+-----------------------------------
+
+The project row kick_trip_shift reads the trip shift at the pin 2.5 ns after
+a full-swing step from a long rest at a rail. It read 1.11 mV at ff_cold and
+2.8 V on the drawn core. A copy of the bench deck with the same models and
+extracted core, which gives exactly the bench's 1.113 mV there, split it into
+0.80 mV of fast residue inside the core (the attenuator doublet and the
+pair's gate charge, gone in about 0.7 ns), 0.25 mV from the threshold filter
+and 0.05 mV from the followers' common move. The filter node vrefi took about
+9 % of the common drop on sref (about 5 % through the reference followers'
+gates and 4 % through the reference attenuator's well, which sat on vrefi)
+and held it for about 30 ns. The bias lines move by a few mV, but they act on
+both sides of the balanced pair alike and add nothing measurable.
+
+Attempts, each run with ``signoff sim signoff/strobe.toml bias_kick`` on the
+extracted core (figures at 0.2 / 1.5 / 2.8 V, mV):
+
+=====================================  ========================  ==============
+change                                 ff_cold                   noise ss_hot
+=====================================  ========================  ==============
+none                                   -0.997 / -0.806 / 1.113   0.7906
+1. filter of four MIM units (7.2 pF)   -0.900 / -0.749 / 0.978   0.7891
+2. reference well moved to sref        -0.892 / -0.730 / 0.838   0.7976
+2 with the filter of four units        -0.831 / -0.697 / 0.767   0.7970
+3. both, and 3.6 pF on sref            -0.790 / -0.628 / -0.274  0.7900
+=====================================  ========================  ==============
+
+With its well on sref the reference attenuator's poly no longer shunts the
+reference follower's noise at the tap, which is what raised the noise in the
+second attempt. Two MIM units on sref take it back. Feeding the well from
+sref through 10 or 100 kohm instead raised the noise to 0.803 mV. The third
+attempt is kept. It reads -0.316 / -0.280 / -0.204 mV at tt, 0.123 / -0.291 /
+-0.523 at ss_hot and 0.055 / -0.115 / -0.376 at ss_cold. The function bench
+gave 0 errors and 29.39 mW at tt and ss_cold, and decide gave no errors at
+ss_hot, tt and ss_cold, including ss_hot at 1.5 V, where it had 4. A change
+of the threshold now settles with 72 ns in place of 36 ns.
 
 Reference attenuator of four times the area
 -------------------------------------------

@@ -21,8 +21,8 @@ without loading the follower's output.
 ```
  VIN  -50R-> follower x5 --sin--> divider 0.6 --ain--+
     |                              (well on vin)     +-> 5 V PMOS pair -> pfet_01v8   -> nfet_01v8 -lp/ln-> master --> slave --> QP/QN
- VREF -1k/3.6p-> follower x4 --sref-> divider 0.6 --aref-+   (cascoded,       shifters       stage         (STBP)     (STBN)
-             (same units, one bias line) (well on vrefi)      R loads)
+ VREF -10k/7.2p-> follower x4 -sref-> divider 0.6 --aref-+   (cascoded,       shifters       stage         (STBP)     (STBN)
+             (same units, one bias line) (well on sref)      R loads)
              |<------------------------ strobe_core, the drawn block -------------------------->|
  IBIAS, PD -> strobe_bias -> decoupled gate lines vbpf, vbpt, vbps, vbn
 ```
