@@ -8,13 +8,14 @@ XDIVI sin ain vss win strobe_divider w=5.73 l=25.2
 * reference attenuator, 1.25 times the input one's resistance (1.1 kohm at the tap), to match the
 * reference follower's four units against the input's five. It carries DC only, but the pair's gate
 * charge kicks aref on every large edge, so its tap must recover as fast as ain: a larger area or a
-* MIM on aref slows that recovery.
+* MIM from aref to a quiet node slows that recovery. The preamp's neutralizing MIM from pa takes most
+* of the kick back instead.
 XDIVR sref aref vss wref strobe_divider w=5.73 l=31.8
 
 * feed-forward across the input attenuator, two 4.58 x 4.58 um MIM units (about 45 fF each at the
 * nominal corner), top plate on the tap so
 * the bottom plate's parasitic sits on the follower output. With the poly bootstrapped by its well it
-* makes the attenuator nearly flat in frequency. No MIM goes from the tap to vss or onto aref: every
+* makes the attenuator nearly flat in frequency. No MIM goes from either tap to vss: every
 * femtofarad there slows the tail after a full-swing step (a tap-to-vss unit on each side tripled the
 * residue at the decide strobe), and aref must shed the pair's gate charge as fast as it can.
 * The size sits between two misses on the drawn core: with 4.45 um units ain lags at tt (6 decide errors

@@ -33,6 +33,12 @@ XMBB dpb vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=11
 XMCA pa vss dpa vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
 XMCB pb vss dpb vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
 
+* kick neutralization, one 2.83 x 2.83 um MIM (about 16 fF), top plate on inn: on a rising inp, cs
+* pushes charge onto inn through the B devices' gate-source capacitance, and inn would shed it through
+* the reference attenuator with a 350 ps tail that fast edges cut short. pa falls on the same edge and
+* takes most of that charge back. 3.94 um overcorrects and raises the settling residue at ss_hot.
+XCN inn pa sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+
 * loads to vss, 1.1 kohm: two 2.2 kohm strips each, 0.5 V drop at balance
 * 0.5 V is as high as pa may sit: the shifter's Vsg of 0.85 V and its source's 0.3 V must fit under
 * vdd at 1.71 V

@@ -7,6 +7,8 @@ set div_input_l 25.2
 set div_ref_l 31.8
 set mim_w 4.58
 set mim_l 4.58
+set mim_neutral_w 2.83
+set mim_neutral_l 2.83
 set pair_w 32.5
 set pair_l 0.5
 set pair_nf 2
@@ -682,6 +684,27 @@ foreach pattern $pair_rows {
     set y_top [expr {$y_top - $height - 2.5}]
     incr row_index
 }
+
+# Neutralizing MIM over the pa cascode, bottom plate on pa just under its rail, top plate on aref.
+# Its m4 drops onto the aref gate line at the last B device of that row, so pa keeps a 2 um stub
+# (pa is a preamp pole).
+set neutral [device sky130_fd_pr__cap_mim_m3_1 w $mim_neutral_w l $mim_neutral_l]
+lassign [dict get $neutral bbox] nx0 ny0 nx1 ny1
+set neutral_contact [lindex [dict get $neutral contacts] 0]
+set pa_row [lsearch -index 0 $pair_rows A]
+set pa_y [lindex [lsearch -index 0 -inline $pins pa] 3]
+set aref_y [lindex [lsort -real -decreasing $riser_taps(aref)] $pa_row]
+set neutral_x [expr {$pair_left + 4 * $pair_step + $casc_step / 2.0}]
+set neutral_y [expr {$pa_y - 0.8 - $ny1}]
+if {$neutral_y + $ny0 < $aref_y + 1.0} {error "neutralizing MIM runs into the gate line"}
+place $neutral mim_neutral $neutral_x $neutral_y
+set plate_x [expr {$neutral_x + ($nx0 + [lindex $neutral_contact 3]) / 2.0}]
+rect m3 [expr {$plate_x - 0.5}] [expr {$neutral_y + $ny1 - 0.1}] [expr {$plate_x + 0.5}] [expr {$pa_y + 0.17}]
+via via2 $plate_x $pa_y
+set join_x [expr {$pair_left + ([lindex [lsearch -all [lindex $pair_rows $pa_row] B] end] + 0.5) * $pair_step}]
+rect m4 [expr {$join_x - 0.3}] [expr {$neutral_y - 0.3}] $plate_x [expr {$neutral_y + 0.3}]
+rect m4 [expr {$join_x - 0.3}] [expr {$aref_y - 0.17}] [expr {$join_x + 0.3}] [expr {$neutral_y + 0.3}]
+stack m4 m2 $join_x $aref_y
 
 # tail row under the pair, then the bleeds, all against the local straps
 set height [height_of $tail]
