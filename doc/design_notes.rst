@@ -556,6 +556,58 @@ aref up, and at ss_hot that overshoots a case whose margin was only 4.3 mV. A
 benign in large signal but saturates at about 0.1 V of pin swing, so it only
 helps the 0.2 V edges.
 
+Neutralizing the aref kick
+--------------------------
+
+The capacitor from pa to aref was then drawn: one 2.83 um MIM unit (about
+16 fF) over the ain-side cascode, its bottom plate on the cascode's pa rail
+and its top plate on m4 to the last aref gate line of the pair. The
+extraction adds 2.3 fF of wiring on pa, 2.7 fF on aref and about 1.1 fF of
+coupling between them. DRC and LVS are clean and the layout fault is still
+caught (``signoff run signoff/core.toml -j 2``). core_edges reads 64.0,
+57.7, 52.0 and 61.6 ps at tt, ss_hot, ss_cold and ff_cold, against 95.0,
+100.5, 100.5 and 81.4 ps before. The comparator's dispersion at tt fell from
+100.6 to 70.1 ps (``signoff sim signoff/strobe.toml dispersion --corner
+tt``).
+
+It costs decide cases. Before the reference well moved to sref (see the trip
+shift above), decide on the drawn core with the capacitor gave 4 / 4 / 0
+errors at ss_hot and 4 / 4 / 2 at ss_cold (0.2 / 1.5 / 2.8 V), against
+0 / 4 / 0 and 0 / 0 / 0, with none at tt and ff_cold. Every new error is the
+high bit after the 3.0 V rail, except at ss_cold 2.8 V, where the low bit
+after 0 V reads high. After a fall from the top rail the A side turns on
+from off and pa rises 0.53 V, against 0.16 V after a rise from 0 V, so the
+capacitor pushes aref 6.7 mV above its final value where the kick alone
+would have left it 15 mV below. The charge that cs puts on aref follows
+ain while ain is below aref, but pa follows the pair's current split, and
+the two agree only in small signal.
+
+Smaller units, tried on copies of the extracted core with the instance
+resized (the wiring kept):
+
+=================  ======================  ======================  ==========================
+neutralizing MIM   settling ss_hot, 0.2 V  decide ss_hot, 0.2 V    core_edges tt / ss_hot
+=================  ======================  ======================  ==========================
+none               (4.9 mV)                0 errors                95.0 / 100.5 ps
+1.5 um             -2.8 mV                 4 errors                84.5 / 85.5 ps
+2.0 um             -7.0 mV                 4 errors                78.1 / 76.8 ps
+2.2 um             -9.1 mV                 4 errors                -
+2.83 um (drawn)    16.6 mV                 4 errors                64.0 / 57.7 ps
+=================  ======================  ======================  ==========================
+
+Feed-forward units of 4.45 um with the 2.83 um capacitor still gave 4 errors
+at ss_hot and 0.2 V and added 6 at tt and 2.8 V. We keep 2.83 um, which meets
+the dispersion rows with margin, and list the decide cases it loses.
+
+The same study found that the decide bench's 200 ps step limit can flip a
+marginal bit. With the 1.5 um unit the first failing bit read -33 mV at the
+strobe with the bench's step and +37.7 mV (right) with a 10 ps limit, and
+the whole ss_hot 0.2 V case at 20 ps gave no errors with 2.0 um against 4
+with the bench's step. With 2.83 um it gave 4 errors at 20 ps as well, so
+those errors are real. A 20 ps limit takes ten times as many steps over the
+4.9 us pattern, which CI can't take, so the limit stays and the point is
+listed in signoff/pending.
+
 CI time
 -------
 

@@ -233,3 +233,27 @@ notes give the history.
        the bisection's grid on the edges compared (design notes).
      - ``dispersion``; the tests of the strobe train in
        tests/test_dispersion.py.
+   * - R22
+     - On the drawn core the pair's common source follows ain and couples
+       through the aref device's gate-source capacitance onto aref, which
+       sheds it through the reference attenuator with a 350 ps tail. Fast
+       edges cut that tail short, so it carries 73 of the 95 ps of
+       core_dispersion at tt (stage-by-stage study of the extraction).
+     - blocks dispersion
+     - A 16 fF MIM from the ain-side cascode drain pa to aref takes most of
+       the kick back (drawn, core_dispersion 52 to 64 ps over the corners).
+       In large signal it overcorrects after a fall from the top rail, and
+       decide loses cases at ss_hot and ss_cold; smaller units lose them
+       too (design notes, Neutralizing the aref kick).
+     - ``core_edges`` (row ``core_dispersion``), ``dispersion``, ``decide``
+       and ``settling`` at every corner.
+   * - R23
+     - After a full-swing step the threshold filter took about 9 % of the
+       common drop on sref (through the reference followers' gates and the
+       reference attenuator's well) and held it for 30 ns: 1.11 mV of trip
+       shift at ff_cold and 2.8 V.
+     - costs the trip shift
+     - The reference well moved from the filtered threshold to sref, the
+       filter doubled to 7.2 pF and sref got 3.6 pF, which keeps the noise
+       at its level (design notes, Trip shift after a step from a rail).
+     - ``bias_kick`` (row ``kick_trip_shift``), ``noise``.
