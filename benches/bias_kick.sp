@@ -111,10 +111,10 @@ foreach dir 1 -1
     echo "trip_shift_{$name}_{$wait}ns_mv = $&shift_later"
   end
 
-  * aref alone, at the node and at the pin
+  * aref alone, at the node and at the pin through the measured gain
   meas tran aref_strobe find v(xdut.xcore.aref) at=$&t_strobe
   let aref_node = (aref_strobe - aref_end) * 1e3
-  let aref_pin = aref_node / 0.6
+  let aref_pin = aref_node / gain
   echo "aref_kick_node_{$name}_mv = $&aref_node"
   echo "aref_kick_{$name}_mv = $&aref_pin"
 
