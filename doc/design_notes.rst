@@ -621,8 +621,26 @@ bench 29 CPU minutes a threshold, so CI does not meet its 30 minute aim.
 52 min 19 s on 8 cores (359 CPU minutes): 67 tests passed, the core
 configuration ended SIGNOFF OPEN after 17 min and the comparator SIGNOFF
 OPEN, the verdict signoff returns with exit 0, and the script ran to its
-pending list. The next step for CI time is a dispersion search that needs
-fewer transient runs an edge.
+pending list.
+
+To bring CI within its aim we then cut the work of the longest benches
+without moving their figures, each checked on one case:
+
+- dispersion: a 5 ps step limit in both searches (see Dispersion run time),
+  13.7 CPU minutes at tt against about 46, the same delays to 0.25 ps;
+- offset: the trip bisection ends at 29 uV in place of 2 uV (12 steps) with a
+  20 ps step limit, 14 against 35 CPU seconds a sample; sample 1 at 2.8 V read
+  -2.446 mV against -2.455 mV, and 5, 10 and 20 ps limits gave the same;
+- decide: its trip bisection likewise ends at 49 uV (13 steps) at 20 ps;
+- core_ramps and core_edges: a 5 ps step limit, which moved ain_spread_ps at
+  tt from 77.643 to 77.604 ps and core_edges from 94.98 to 94.89 ps;
+- the longest benches first in signoff/strobe.toml, and the comparator's
+  sign-off on 7 cores beside the core's 2.
+
+``bash .ci/run`` on a clean clone of commit 382723e with an empty HOME then
+took 22 min 57 s on 8 cores: 98 tests passed, the core configuration ended
+SIGNOFF OPEN after about 12 minutes on its 'tool:' row, and the comparator
+SIGNOFF OPEN after 1286 s of spec checks, with exit 0.
 
 The model
 =========
@@ -653,20 +671,22 @@ noise, jitter       the .noise input density, re-referred through  .noise of the
                     the model's chain, 10,000 seeded 1 ns edges
 ==================  =============================================  ==========================================
 
-At tt the model gives 104.63 ps against the transistors' 100.59 ps (a first
-run of the bench on the same cells, and ``make dispersion``), within the
-15 ps of the goal. Part of that agreement is two errors that cancel. The
-model's lag at ain - aref over the 18 ramps spreads 57 ps where core_ramps
-gives about 78 ps, and its preamp limiting adds about as much more than the
-transistors do. The saturated drive of the aref kick uses the pair's limit,
-which is taken from the pair's fit rather than measured on its own. The
-latch's memory of the earlier strobe is not modelled. The other corners gave
-125.84 ps at ss_hot (112.79 ps on the transistors), 122.20 at ss_cold and
-85.47 at ff_cold.
+The model's first run, on the drawn core before the neutralizing MIM, gave
+104.63 ps at tt against the transistors' 100.59 ps. In the CI run of commit
+382723e, with the MIM drawn, it gave 72.35 ps at tt against 70.07 ps
+(model_error_ps 2.28 ps), and 83.06, 77.55 and 63.56 ps at ss_hot, ss_cold
+and ff_cold against 69.09, 62.26 and 65.43 ps. Part of the agreement at tt is
+two errors that cancel. On the first core the model's lag at ain - aref over
+the 18 ramps spread 57 ps where core_ramps gave about 78 ps, and its preamp
+limiting added about as much more than the transistors do. The saturated
+drive of the aref kick uses the pair's limit, which is taken from the pair's
+fit rather than measured on its own. The latch's memory of the earlier strobe
+is not modelled.
 
-The jitter of the 0.2 V edges, 2.37 ps at tt, misses the stretch row of 2 ps
-(1.0 V edges give 0.51 ps and 3.0 V edges 0.19 ps). ngspice has no periodic
+The jitter of the 0.2 V edges misses the stretch row of 2 ps (2.32 ps at tt
+and 2.06 to 2.53 ps over the corners in the CI run; on the first core, 1.0 V
+edges gave 0.51 ps and 3.0 V edges 0.19 ps at tt). ngspice has no periodic
 noise analysis, so the density comes from .noise with the master in track,
 and noise below about 250 MHz is drawn as one level an edge. The model's
-offset, 5.69 mV at tt from 12 copies a block (about 20 % uncertain), agrees
-with the 30-sample run of the offset bench at 1.5 V (5.41 mV).
+offset, 5.52 mV at tt in the CI run from 12 copies a block (about 20 %
+uncertain), is near the 30-sample run of the offset bench (5.09 to 5.76 mV).

@@ -167,10 +167,13 @@ notes give the history.
        residue at the strobe rose from about 6 mV (schematic) to 38 to 93 mV on
        the first extracted core,
        because the doublet's time constant grew with the added capacitance.
-       The core now keeps the least capacitance at both taps: the attenuator
-       wells are driven from the follower inputs, so the bootstrapped poly no
-       longer loads sin; only the input side has a feed-forward MIM, sized for
-       the smallest worst residue over the corners; aref has none.
+       The core now keeps the least capacitance at both taps: the input
+       attenuator's well is driven from the pin (the reference one's from
+       sref), so the bootstrapped poly no longer loads sin; only the input
+       side has a feed-forward MIM, sized for the smallest worst residue over
+       the corners; aref has none to a quiet node, and the
+       neutralizing MIM of R22 now moves the residue (row
+       ``settle_residue``, pending).
      - ``settling`` at every corner and 0.2, 1.5 and 2.8 V, row
        ``settle_residue`` (project, 5 mV), and ``decide``.
    * - R17
@@ -213,8 +216,10 @@ notes give the history.
      - blocks offset
      - A 30-sample breakdown at 2.8 V put the pair (with tail, bleeds and
        cascodes) at 4.2 of the 6.3 mV, the master latch at 1.9 and the
-       shifters at 1.1. The latch's cross-coupled pair grew by half; the
-       row reads 6.21 mV at 2.8 V on the drawn core and stays pending.
+       shifters at 1.1. The latch's cross-coupled pair grew by half. The
+       row read 6.21 mV at 2.8 V on the first drawn core and 5.76 mV in the
+       last CI run (commit 382723e), whose netlist draws other samples; the
+       30-sample estimate itself spreads by about 13 %.
        A reference divider of four times the area slowed
        aref's recovery from the pair's kick (residue at the strobe 43 to
        95 mV on the extracted core) and was taken out again, and a pair of

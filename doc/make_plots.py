@@ -64,6 +64,7 @@ def plot_delays(run, out, plt):
             axes.plot(RATES, mean, style, marker=marker, color=colour, mfc="none" if source is model else colour,
                       label=f"{swing:g} V swing, {label}")
     axes.set_xscale("log")
+    axes.minorticks_off()
     axes.set_xticks(RATES, [f"{rate:g}" for rate in RATES])
     axes.set_xlabel("edge 10-90 % time (ns)")
     axes.set_ylabel("delay, mean of rise and fall (ps)")

@@ -1,0 +1,203 @@
+nelda-strobe datasheet
+======================
+
+Nelda-strobe is a latched edge comparator for the pin electronics of a digital
+tester, in SKY130 at transistor level. It compares a DUT pin (0 to 3.0 V) with
+a DC threshold (0.2 to 2.8 V) and latches the result on the rise of a 400 MHz
+CML strobe. Its main figure is dispersion, the spread of the effective strobe
+instant over the DUT edge's rate and overdrive. The IP has no logic and no
+trim. Bias current and the strobe come from outside.
+
+Body-tied PMOS source followers buffer the pin and the threshold, and a
+res_high_po attenuator of 0.6 ahead of a cascoded 5 V PMOS pair keeps the
+pair's gates in range over the whole pin span. A 16 fF MIM from the pair's
+ain-side cascode drain (pa) to aref takes back the gate charge that the pair
+puts on aref on every edge. Level shifters and a 1.8 V
+stage hand the preamp's output to a CML master latch, and a slave latch holds
+the decision for a whole strobe period.
+
+Block diagram
+-------------
+
+::
+
+   VIN  ----------> follower x5 --sin---> attenuator 0.6 --ain---+
+                                                                 +--> 5 V PMOS pair --> shifters --> 1.8 V stage --lp/ln--> master --> slave --> QP/QN
+                                                                      (pa -MIM-> aref)                                      (STBP)     (STBN)
+   VREF -10k/7.2p-> follower x4 --sref--> attenuator 0.6 --aref--+
+                    |<----------- strobe_core, drawn and extracted ----------->|
+   IBIAS, PD --> strobe_bias --> gate lines vbpf, vbpt, vbps, vbn
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - vin
+     - in
+     - 0 to 3.0 V
+     - DUT pin. About 460 fF at tt (the follower gates and the input
+       attenuator's n-well), 1.4 nA at 100 C in power-down.
+   * - vref
+     - in
+     - 0.2 to 2.8 V, DC
+     - Threshold, filtered inside by 10 kohm and 7.2 pF (72 ns).
+   * - stbp, stbn
+     - in
+     - CML, vdd - 0.38 V high, vdd - 0.98 V low
+     - The master decides on the rise of stbp. 400 MHz, 50 % duty.
+   * - qp, qn
+     - out
+     - CML, about vdd - 0.2 V common mode
+     - qp is high when vin was above the threshold at the strobe. Valid from
+       1 ns after the strobe until the next one. Benches load each with 20 fF.
+   * - ibias
+     - in
+     - 100 uA into the pin
+     - The only bias. Every current source is a mirror of it.
+   * - pd
+     - in
+     - 0 or vdd
+     - Static power-down, high is off.
+   * - vddh, vdd, vss
+     - supply
+     - 5.0 V and 1.8 V, each within 5 %
+     - vddh feeds the followers and the pair, vdd the shifters and latches.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - vddh
+     - 4.75 to 5.25 V
+   * - vdd
+     - 1.71 to 1.89 V
+   * - Temperature
+     - 0 to 100 C
+   * - Pin source impedance
+     - 50 ohm (as in every bench)
+   * - Threshold source impedance
+     - 1 kohm or less (as in every bench)
+   * - Strobe
+     - 400 MHz CML, 100 ps edges, through 50 ohm
+
+Using the IP
+------------
+
+The threshold is a DC input. Its filter's time constant is 72 ns, so a 1 V
+step of the threshold needs about 0.5 us to settle to 1 mV, and a DAC output
+can drive it directly. The DUT's 50 ohm line sees the pin's capacitance (about
+460 fF, from the model's admittance run at tt). The bias input must be a
+100 uA current source from vddh's side.
+
+The decision on qp and qn is valid from about 1 ns after the rise of stbp
+until the next rise, and it must be sampled in that window. Offset is not
+trimmed. The offset row is met before calibration (5.76 mV sigma at 2.8 V in
+the run below, against 6 mV), and a tester calibrates each channel's
+threshold anyway.
+
+Power-down is static. With pd high every branch is off and the pin draws only
+the well's junction leakage.
+
+Known limits
+------------
+
+In the run below these rows are not met, and they stand in signoff/pending
+with their reasons:
+
+- decide: 18 wrong decisions in five of the twelve corner and threshold cases
+  (ss_hot at 0.2 and 1.5 V, ss_cold at 0.2, 1.5 and 2.8 V), each a 10 mV bit
+  right after a full-swing step. The neutralizing MIM that holds the
+  dispersion overcorrects there after a fall from the top rail. At tt and
+  ff_cold every decision is right.
+- settle_residue, the project's own row behind decide: up to 16.6 mV at the
+  pin (ss_cold, 0.2 V) against 5 mV.
+- follower_current, a project row: the input follower's current falls to
+  0.039 mA on the fastest 3 V rise at ff_cold, against 0.2 mA.
+- core_ramp_spread, a project row: 42.1 ps at tt against 40 ps.
+
+The drawn core's own configuration ends open on a signoff item, not on its
+figure: core_dispersion reads 52.0 to 64.0 ps against 80 ps on the extracted
+core, and signoff still fails the row because the bench's drive and load
+cells have no layout.
+
+Performance
+-----------
+
+The figures come from the CI run of commit 382723e (``bash .ci/run`` on a
+clean clone, 22 min 57 s on 8 cores), which ran ``signoff run
+signoff/strobe.toml -j 7`` and ``signoff run signoff/core.toml -j 2``. On
+the extracted core the dispersion is 62.3 to 70.1 ps over the four corners
+(70.1 ps at tt), the core alone gives 52.0 to 64.0 ps, and the model gives
+72.35 ps at tt, 2.28 ps from the transistors. Noise is 0.797 mV at ss_hot
+(an estimate from .noise) and power 29.40 mW at tt.
+
+The table gives every row of the specification and of the project at each
+corner where it is judged, with its worst figure there. It is generated by
+``doc/make_tables.py`` from the run named in its first line. "extracted core"
+means the whole comparator with strobe_core as drawn by
+``layout/strobe_core.tcl`` and extracted by signoff (capacitance only), with
+the followers, latches and bias from their schematics; "model" means
+``strobe/model.py`` with its parameters from block runs on that same netlist
+at the corner. Corners: tt (1.8 / 5.0 V, 27 C), ss_hot (1.71 / 4.75 V,
+100 C, high resistors and capacitors), ss_cold (1.71 / 4.75 V, 0 C, high),
+ff_cold (1.89 / 5.25 V, 0 C, low). Rows that are not met are listed in
+signoff/pending with their reasons, and the design notes record the attempts
+made on each.
+
+.. include:: datasheet_rows.rst
+
+Curves
+------
+
+The plots are made by ``doc/make_plots.py`` from the same run's results
+(each corner's dispersion_edges.csv, the model bench's printed delays and
+the noise bench's density file) and from the GDS that ``make layout`` builds.
+
+.. figure:: plots/delay_tt.png
+
+   Delay against edge rate for each swing at tt, the mean of rise and fall,
+   from the transistors (extracted core, filled) and from the model (open).
+   The delay is the strobe instant at which the decision flips, less the
+   source's crossing of the trip point.
+
+.. figure:: plots/dispersion_corners.png
+
+   Delay of each of the 18 edges above the fastest one, at each corner
+   (extracted core). The dotted line is the 80 ps limit.
+
+.. figure:: plots/noise_ss_hot.png
+
+   Input-referred noise density at ss_hot with the master in track. ngspice
+   has no periodic noise analysis, so this is an estimate from .noise.
+
+.. figure:: plots/core_layout.png
+   :width: 35 %
+
+   The drawn core, strobe_core (both attenuators with their feed-forward and
+   neutralizing MIM units, and the preamp), rendered from the built GDS.
+
+Model
+-----
+
+``strobe/model.py`` gives delay against slew and overdrive, offset, noise
+and jitter from the block equations of the chain (the design notes give each
+equation and its block run). It takes its parameters from block runs that it
+makes itself at the corner, on the extracted core, through the command bench
+``model`` (``signoff sim signoff/strobe.toml model --corner tt``). Its
+dispersion at tt is held within 15 ps of the transistors' by the goal
+model_error_ps. Its jitter is the rms delay over 10,000 model edges of 1 ns
+with noise drawn from the .noise density by a fixed seed, and the worst swing
+(0.2 V) is the figure of the jitter row, a stretch row. In the run above the
+model's dispersion is 72.35 ps at tt (63.6 to 83.1 ps over the corners) and
+its jitter 2.06 to 2.53 ps, which misses the 2 ps stretch limit. Its
+agreement at tt is partly two errors that cancel (design notes, The model).

@@ -53,42 +53,45 @@ without loading the follower's output.
 
 Every comparator figure below runs the extracted core (strobe_core drawn by
 layout/strobe_core.tcl and extracted by signoff, capacitance only) with the
-followers, latches and bias from their schematics. They come from
-`signoff run signoff/strobe.toml -j 6` on commit 58dc579, at the corners of
-the specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C; ss_cold
-1.71/4.75 V 0 C; ff_cold 1.89/5.25 V 0 C); the drawn core's own row comes
-from `signoff run signoff/core.toml` beside it. Rows marked pending are on
-signoff/pending with their reasons; the design notes record the attempts.
+followers, latches and bias from their schematics, and the model's figures
+come from strobe/model.py with its block runs on that netlist. They come from
+the CI run of commit 382723e (`bash .ci/run` on a clean clone, 22 min 57 s on
+8 cores), at the corners of the specification (tt 1.8/5.0 V 27 C; ss_hot
+1.71/4.75 V 100 C; ss_cold 1.71/4.75 V 0 C; ff_cold 1.89/5.25 V 0 C). Rows
+marked pending are on signoff/pending with their reasons, and the design
+notes record the attempts. doc/datasheet.rst gives every row at every corner.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | function_tt: wrong decisions, 400 MHz, typical | 0 | 0 | tt | met |
 | function: wrong decisions, every corner | 0 | 0 | all four corners | met |
-| dispersion, every corner | 80 ps | 112.8 ps (84.0 to 112.8) | ss_hot | missed, pending |
-| dispersion_tt | 80 ps | 100.6 ps | tt | missed, pending |
-| dispersion_stretch | 40 ps | 112.8 ps | ss_hot | missed (stretch, gates nothing) |
-| decide: 10 mV beyond the trip point, 0.2 to 2.8 V | 0 | 4 | ss_hot at 1.5 V (none in the other 11 cases) | missed, pending |
-| offset_sigma, 30 samples | 6 mV | 6.21 mV (5.00 to 6.21) | tt, 2.8 V | missed, pending |
-| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.791 mV | ss_hot | met |
-| pd_leakage at 100 C | 10 nA | 1.37 nA | every corner | met (the input attenuator's well junction, added at its drawn size) |
-| power at 400 MHz | 30 mW | 29.39 mW | tt | met |
-| model_dispersion_tt, jitter | | not built | | pending |
-| core_dispersion (core configuration) | 80 ps | 100.5 ps (81.4 to 100.5) | ss_cold | missed, pending; DRC and LVS clean, layout fault caught |
+| dispersion, every corner | 80 ps | 70.1 ps (62.3 to 70.1) | tt | met |
+| dispersion_tt | 80 ps | 70.1 ps | tt | met |
+| dispersion_stretch | 40 ps | 70.1 ps | tt | missed (stretch, gates nothing) |
+| decide: 10 mV beyond the trip point, 0.2 to 2.8 V | 0 | 4 | ss_hot and ss_cold (18 errors in 5 of 12 cases) | missed, pending |
+| offset_sigma, 30 samples | 6 mV | 5.76 mV (5.09 to 5.76) | tt, 2.8 V | met |
+| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.797 mV | ss_hot | met |
+| pd_leakage at 100 C | 10 nA | 1.37 nA | every corner | met |
+| power at 400 MHz | 30 mW | 29.40 mW | tt | met |
+| model_dispersion_tt (model) | none | 72.35 ps | tt | printed |
+| goal model_error_ps | 15 ps | 2.28 ps | tt | met |
+| jitter (model, stretch) | 2 ps | 2.53 ps (2.06 to 2.53) | ss_hot | missed (stretch, gates nothing) |
+| core_dispersion (core configuration) | 80 ps | 64.0 ps (52.0 to 64.0) | tt | figure met; the row stays open on a signoff item (pending, 'tool:') |
 | latch_hold_leak (own row) | 2 % | 1.6e-5 % | ss_cold | met |
 | latch_tail_margin (own row) | 0 mV | 163 mV | ss_cold | met |
 | branch_error (own row) | 10 % | 5.66 % | ss_hot | met |
 | core_branch_error (own row) | 10 % | 2.70 % | ss_cold | met |
-| kick_trip_shift (own row) | +-1 mV | 1.11 mV | ff_cold, 2.8 V | missed, pending |
-| core_ramp_spread (own row) | 40 ps | 78.3 ps | ss_hot | missed, pending |
-| settle_residue (own row) | 5 mV | 13.8 mV (2.7 to 13.8) | ss_hot, 1.5 V | missed, pending |
+| kick_trip_shift (own row) | +-1 mV | -0.54 mV | ss_hot, 2.8 V | met |
+| core_ramp_spread (own row) | 40 ps | 42.1 ps (31.1 to 42.1) | tt | missed, pending |
+| settle_residue (own row) | 5 mV | 16.6 mV (1.9 to 16.6) | ss_cold, 0.2 V | missed, pending |
 | follower_current (own row) | 0.2 mA | 0.039 mA (0.039 to 0.166) | ff_cold | missed, pending |
 
-The drawn core is 96.6 um by 308 um. Its extraction adds wiring and
-in-device capacitance that the schematic never counted, and that slows the
-front end: on the schematic the comparator's dispersion was 67.4 ps at tt
-(the same dispersion command before the drawn core existed).
-The attenuator wells now hang on the pin (about 225 fF of junction at 3 V),
-which the DUT's 50 ohm source drives.
+The drawn core is 96.6 um by 308 um, DRC and LVS clean, and its layout fault
+is caught. A 16 fF MIM from the pair's ain-side cascode drain to aref takes
+the pair's gate charge off aref, which had carried most of the core's
+dispersion. It overcorrects after a fall from the top rail, which is where
+the decide errors at the slow corners come from (design notes, Neutralizing
+the aref kick). The attenuator wells hang on the pin and on sref.
 
 ## Getting started
 
@@ -105,7 +108,7 @@ From a fresh clone:
 
 ```
 make layout        # draws the core: build/gds/strobe_core.gds (never committed)
-make dispersion    # the main job: the dispersion measurement at typical, with its edge table
+make dispersion    # the main job: the dispersion measurement at typical on every core, then its edge table
 make test          # the tests of the project's own measurement code
 ```
 
@@ -125,6 +128,7 @@ Longer runs outside CI are make targets whose results are kept in doc/runs/
 | offset | signed trip point at the pin minus the threshold, 30 mismatch samples at each threshold |
 | noise | .noise with the master in track, input-referred density integrated from 1 kHz to 2 GHz (an estimate: ngspice has no periodic noise analysis) |
 | leakage | power-down, pin held at 0 to 3.0 V in 0.5 V steps at 100 C, with the input attenuator's well junction |
+| model | strobe/model.py: block runs on the extracted core (follower, attenuators, comparator in track by .op, .ac, .noise and DC sweeps, latch aperture and regeneration, 12 mismatch copies a block), then the chain in time on the 18 edges, the offset and the jitter of 10,000 noisy 1 ns edges |
 | dispersion | strobe/dispersion.py: 18 edges, each strobed 2.5 ns after a strobe that decides its start level, the flip instant bisected to 0.25 ps (a coarse and a fine search, both with a 5 ps step limit) |
 | latch_op | one latch in track at its input common mode: hold-side leak and tail margin |
 | bias_kick | trip shift at the next strobe after a step from a long rest at a rail |
@@ -135,6 +139,7 @@ Longer runs outside CI are make targets whose results are kept in doc/runs/
 
 ## Documents
 
+- doc/datasheet.rst: what the IP is, its ports and conditions, every row at every corner, and the curves (made by doc/make_plots.py and doc/make_tables.py from a CI run's results; the plots need matplotlib, doc/requirements.txt).
 - doc/design_review.rst: the faults found in the plan and the test of each.
 - doc/design_notes.rst: failures met while designing, with cause and fix, and the CI time.
 - doc/runs/: recorded runs outside CI, failures included (crossings of the ranges, the divider ratio).
