@@ -12,8 +12,9 @@ set num_threads=1
 op
 let current = -i(vtop)
 let ratio = v(xcore.ain) / v(top)
-let unit_ohm = (v(top) - v(xcore.xdivi.n1)) / current
 let total_ohm = v(top) / current
+* The extracted core leaves the divider's inner nodes unnamed, so a unit is read as a fifth of the string.
+let unit_ohm = total_ohm / 5
 print ratio unit_ohm total_ohm
 .endc
 
