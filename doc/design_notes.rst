@@ -642,6 +642,20 @@ took 22 min 57 s on 8 cores: 98 tests passed, the core configuration ended
 SIGNOFF OPEN after about 12 minutes on its 'tool:' row, and the comparator
 SIGNOFF OPEN after 1286 s of spec checks, with exit 0.
 
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs each block's shortest bench at ff at 100 C with
+1.71 and 4.75 V (ff_hot_low), at ss with low resistors and capacitors
+(ss_hot_rc_low) and at ff with high ones (ff_cold_rc_high), on the extracted
+core. On the final design (doc/runs/crossings.txt, commit e15b5e4) function,
+the latch rows, the branch currents and the divider ratio hold at all three.
+decide misses 6 bits at 2.8 V at ff_hot_low and at ss_hot_rc_low and 4 at
+every threshold at ff_cold_rc_high, and the settling residue reaches 19.5 mV,
+the same large-signal error of the neutralizing MIM as at ss. Power reads
+30.97 mW at ff_cold_rc_high, where the power row, given at typical only,
+does not apply. The case stays on the pending list with the decide row.
+
 The model
 =========
 
