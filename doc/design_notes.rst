@@ -470,7 +470,11 @@ the 1.8 V stage 0.8. Three attempts at the offset row:
    2.8 V (30 samples, tt, extracted core), against 6.300 mV before. Kept. The
    whole run on the final core (feed-forward units resized, which moves the
    extracted netlist's device order and so the draws) gave 6.21 mV, so the
-   gain is within the spread of a 30-sample sigma.
+   gain is within the spread of a 30-sample sigma. The CI run of commit
+   382723e, whose netlist adds the neutralizing MIM and the reference-side
+   capacitors and so draws other samples, gave 5.09, 5.22 and 5.76 mV at
+   0.2, 1.5 and 2.8 V. The row is met there, but by less than the spread of
+   the estimate (about 13 % for 30 samples).
 
 The pair's area is the offset's lever and the taps' capacitance is the
 settling's, so the two rows trade directly at this power.
