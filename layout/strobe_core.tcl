@@ -468,11 +468,12 @@ set y_top 0.0
 
 # attenuator strips B3 B2 T1 T2 B1, mirrored about the centre with dummies at the ends, so the
 # tap strips sit in the middle. Each strip is {north south}; the tap end faces the pair.
-proc divider_strips {prefix top tap tap_side} {
+# The dummies sit on the divider's well, so their poly adds no load to the follower's output.
+proc divider_strips {prefix top tap tap_side well} {
     set units [list [list vss ${prefix}n3] [list ${prefix}n2 ${prefix}n3] [list ${prefix}n1 $top] \
         [list ${prefix}n1 $tap] [list ${prefix}n2 $tap]]
     if {$tap_side eq "north"} {set units [lmap unit $units {lreverse $unit}]}
-    return [concat [list [list $top $top]] $units [lreverse $units] [list [list $top $top]]]
+    return [concat [list [list $well $well]] $units [lreverse $units] [list [list $well $well]]]
 }
 lappend local_nets ain aref di_n1 di_n2 di_n3 dr_n1 dr_n2 dr_n3
 
@@ -556,7 +557,7 @@ for {set column 0} {$column < [llength [lindex $mim_rows 0]]} {incr column} {
 set mim_rows $turned
 
 # input attenuator, tap to the south
-set strips [divider_strips di_ sin ain south]
+set strips [divider_strips di_ sin ain south win]
 set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips win 1 $x_right $y_top {}]
 set sin_track $track_at(sin)
 set y_top [expr {$y_top - $block_gap}]
@@ -732,7 +733,7 @@ draw_straps $strap_nets
 set y_top [expr {min($y_top, $mim_bottom) - $block_gap}]
 
 # reference attenuator, 1.25 times the input's length, tap to the north
-set strips [divider_strips dr_ sref aref north]
+set strips [divider_strips dr_ sref aref north wref]
 set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips wref 1 $x_right $y_top {}]
 set y_top [expr {$y_top - $block_gap}]
 
