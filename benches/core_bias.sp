@@ -23,15 +23,19 @@ XFIN5 vin sin vbpf vddh 0 strobe_follower
 XRVREF vref vrefi 0 sky130_fd_pr__res_high_po w=1.41 l=43
 XCVREF1 vrefi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVREF2 vrefi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVREF3 vrefi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVREF4 vrefi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XFREF1 vrefi sref vbpf vddh 0 strobe_follower
 XFREF2 vrefi sref vbpf vddh 0 strobe_follower
 XFREF3 vrefi sref vbpf vddh 0 strobe_follower
 XFREF4 vrefi sref vbpf vddh 0 strobe_follower
+XCSREF1 sref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSREF2 sref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * core supplies through ammeters
 Vcoreh vddh vddh_core 0
 Vcored vdd vdd_core 0
-XCORE sin sref lp ln vbpt vbps vbn vddh_core vdd_core 0 vin vrefi strobe_core
+XCORE sin sref lp ln vbpt vbps vbn vddh_core vdd_core 0 vin sref strobe_core
 
 * master in track, slave holding
 VSTBP stbps 0 {vdd - 0.98}
