@@ -10,6 +10,10 @@ RAMP_NS = 0.625          # 0.5 ns 10-90 %, linear
 STROBE_NS = 1.8625
 SETTLE_BITS = 2
 REST_NS = 1200.0         # five times the slowest bias-line time constant
+# Step limit inside the bits. A 200 ps limit, kept for the rests, can flip a marginal bit: a case that
+# read -33 mV at the strobe with it read +37.7 mV with a 10 ps limit. 20 ps over the whole pattern costs
+# six times the run time, so the limit comes from breakpoints of a marker source inside the bits only.
+BIT_STEP_NS = 0.02
 
 # H/L: trip +- 10 mV; R1/R0: the 3.0 V and 0 V rails; a rest holds the rail for REST_NS
 PATTERN = (
@@ -61,6 +65,15 @@ def strobe_lines(starts):
     return stbp, stbn
 
 
+def step_marks(starts):
+    """PWL points of the step marker, one every BIT_STEP_NS through each whole bit."""
+    points = []
+    for start in starts:
+        for k in range(round(PERIOD_NS / BIT_STEP_NS)):
+            points.append(f"{start + k * BIT_STEP_NS:.4f}n {k % 2}m")
+    return points
+
+
 def wrap(items, count):
     out = []
     while items:
@@ -81,12 +94,14 @@ def main():
     wants = " ".join("2" if name.startswith("REST") else "1" if name in ("H", "R1") else "0"
                      for name, _, _, _ in slots)
     # strobes run only in the whole-bit slots; a rest holds the master in track
-    stbp, stbn = strobe_lines([start for _, start, _, ok in slots if ok])
+    starts = [start for _, start, _, ok in slots if ok]
+    stbp, stbn = strobe_lines(starts)
 
     text = TEMPLATE.format(
         pin=pin,
         stbp=wrap(stbp, 6),
         stbn=wrap(stbn, 6),
+        marks=wrap(step_marks(starts), 8),
         stop=f"{stop:.4f}n",
         wants=wants,
         count=len(slots),
@@ -128,6 +143,11 @@ VSTBN stbns 0 PWL(
 {stbn} )
 RSTBP stbps stbp 50
 RSTBN stbns stbn 50
+
+* step marker, no load on the circuit
+VMARK mark 0 PWL(
+{marks} )
+RMARK mark 0 1k
 
 XDUT vin vref stbp stbn qp qn pd ibias vddh vdd 0 strobe_comparator
 CQP qp 0 20f
