@@ -38,7 +38,7 @@ record: decks
 pending:
 	@cat signoff/pending
 
-# the drawn core; Magic keeps going after a script error, so the GDS is removed first and must reappear
+# the drawn core and bias; Magic keeps going after a script error, so the GDS is removed first and must reappear
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
@@ -46,6 +46,9 @@ layout:
 	rm -f build/gds/strobe_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_core.tcl < /dev/null > build/gds/strobe_core.log 2>&1
 	@test -s build/gds/strobe_core.gds || { grep -i error build/gds/strobe_core.log; exit 1; }
+	rm -f build/gds/strobe_bias.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_bias.tcl < /dev/null > build/gds/strobe_bias.log 2>&1
+	@test -s build/gds/strobe_bias.gds || { grep -i error build/gds/strobe_bias.log; exit 1; }
 
 signoff-core: layout
 	signoff run signoff/core.toml -j 2
