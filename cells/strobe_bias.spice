@@ -95,6 +95,4 @@ XCT3 vbpt vddh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCS1 vbps vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCN1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* no wire load capacitors, since the extraction gives the wiring
-
 .ends strobe_bias

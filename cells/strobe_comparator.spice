@@ -48,5 +48,9 @@ CWLP lp vss 8f
 CWLN ln vss 8f
 CWMP mp vss 8f
 CWMN mn vss 8f
+CWVBPF vbpf vss 30f
+CWVBPT vbpt vss 10f
+CWVBPS vbps vss 10f
+CWVBN vbn vss 20f
 
 .ends strobe_comparator
