@@ -10,9 +10,6 @@
 XMF vss in out out sky130_fd_pr__pfet_g5v0d10v5 w=45 l=0.5 nf=3
 + ad=15.0 as=15.0 pd=62 ps=62
 
-* n-well to substrate, on out: one unit's share of the well that all units of a follower share
-XDW vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=110 perim=24
-
 * current source, 18 times the w=1.25 l=0.5 bias diode, 0.45 mA a unit
 * Five input units give 2.25 mA: the divider's 0.74 mA at the crossing, 1.3 mA for the 280 fF at sin
 * on the 3.0 V, 0.5 ns rise (4.8 V/ns), and 0.2 mA left in the follower.
@@ -20,7 +17,6 @@ XDW vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=110 perim=24
 XMC out vbp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 nf=2
 + ad=6.5 as=11.3 pd=28.5 ps=47
 
-* wire load
-CW out vss 5f
+* the extraction gives the well's capacitance and the wiring
 
 .ends strobe_follower
