@@ -49,6 +49,9 @@ layout:
 	rm -f build/gds/strobe_follower.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_follower.tcl < /dev/null > build/gds/strobe_follower.log 2>&1
 	@test -s build/gds/strobe_follower.gds || { grep -i error build/gds/strobe_follower.log; exit 1; }
+	rm -f build/gds/strobe_latch.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_latch.tcl < /dev/null > build/gds/strobe_latch.log 2>&1
+	@test -s build/gds/strobe_latch.gds || { grep -i error build/gds/strobe_latch.log; exit 1; }
 
 signoff-core: layout
 	signoff run signoff/core.toml -j 2
