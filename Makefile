@@ -38,17 +38,17 @@ record: decks
 pending:
 	@cat signoff/pending
 
-# the drawn core and bias; Magic keeps going after a script error, so the GDS is removed first and must reappear
+# the drawn cells; Magic keeps going after a script error, so each GDS is removed first and must reappear
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := strobe_core strobe_follower strobe_latch strobe_bias
 
 layout:
 	mkdir -p build/gds
-	rm -f build/gds/strobe_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_core.tcl < /dev/null > build/gds/strobe_core.log 2>&1
-	@test -s build/gds/strobe_core.gds || { grep -i error build/gds/strobe_core.log; exit 1; }
-	rm -f build/gds/strobe_bias.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_bias.tcl < /dev/null > build/gds/strobe_bias.log 2>&1
-	@test -s build/gds/strobe_bias.gds || { grep -i error build/gds/strobe_bias.log; exit 1; }
+	for cell in $(DRAWN); do \
+		rm -f build/gds/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/gds/$$cell.log 2>&1; \
+		test -s build/gds/$$cell.gds || { grep -i error build/gds/$$cell.log; exit 1; }; \
+	done
 
 signoff-core: layout
 	signoff run signoff/core.toml -j 2
