@@ -17,6 +17,4 @@ XMF vss in out out sky130_fd_pr__pfet_g5v0d10v5 w=45 l=0.5 nf=3
 XMC out vbp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 nf=2
 + ad=6.5 as=11.3 pd=28.5 ps=47
 
-* the extraction gives the well's capacitance and the wiring
-
 .ends strobe_follower

@@ -46,6 +46,4 @@ xch4 hold clk tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * tail, 20 units of the w=4 l=2 vbn diode (500 uA), at the diode's density and length
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
 
-* the extraction gives the wiring
-
 .ends strobe_latch
