@@ -44,13 +44,14 @@ XBIAS ibias pd vbpf vbpt vbps vbn vddh vdd vss strobe_bias
 * The follower, latch and bias cells are simulated here from their schematics, which carry no wiring,
 * since their benches probe devices by name. Their own wiring and wells are added below: the follower's
 * well junction and wire as first estimated (its extraction gives about 27 fF a unit on out), and the
-* latch's from its extraction (outputs 17 fF each and 7 fF between them, inputs 4 fF).
+* latch's from its extraction (outputs 17 fF each and 7 fF between them, inputs 4 fF, so the master's
+* outputs carry the slave's inputs too).
 XDWIN vss sin sky130_fd_pr__model__parasitic__diode_pd2nw area=550 perim=120
 XDWREF vss sref sky130_fd_pr__model__parasitic__diode_pd2nw area=440 perim=96
 CFIN sin vss 25f
 CFREF sref vss 20f
-CLMP mp vss 17f
-CLMN mn vss 17f
+CLMP mp vss 21f
+CLMN mn vss 21f
 CLM mp mn 7f
 CLQP qp vss 17f
 CLQN qn vss 17f
