@@ -660,6 +660,122 @@ the same large-signal error of the neutralizing MIM as at ss. Power reads
 30.97 mW at ff_cold_rc_high, where the power row, given at typical only,
 does not apply. The case stays on the pending list with the decide row.
 
+The decide bench's step limit
+-----------------------------
+
+The decide pattern is 4.9 us long, mostly the four 1.2 us rests at the rails,
+and ran at a 200 ps step limit to fit CI. A study on a copy of the extracted
+core with a 2.0 um neutralizing unit (decide at ss_hot and 0.2 V) showed what
+that limit costs: 4 errors with it, none with a 20 ps limit over the whole
+pattern. The bench now limits the step only inside the checked bits, where a
+marker source (VMARK, a resistor to ground and nothing else) puts a
+breakpoint every 20 ps, and keeps 200 ps in the rests. On the same copy it
+gave no errors, and every latched output read within 1.1 mV of the run at
+20 ps throughout. The run took 117 s against 66 s at 200 ps and 426 s at
+20 ps throughout.
+
+With the new bench the design as drawn gives 4 errors at 0.2 V at ss_hot and
+at ss_cold and none at 1.5 and 2.8 V there (``signoff sim
+signoff/strobe.toml decide --corner ss_hot,ss_cold --at vref=0.2,1.5,2.8``).
+The 4 errors at 1.5 V at ss_hot and at ss_cold, and the 2 at 2.8 V at
+ss_cold, of the last CI run came from the step limit.
+
+Decide after the 3.0 V rail at 0.2 V
+------------------------------------
+
+The bits that still fail are the high bits that follow the 3.0 V rail (once
+after a bit at the rail, once after a rest there). At 0.2 V the settling
+bench (ss_cold, extracted core) reads -18.8 mV at the pin on that case, and
+-3.4 mV on a copy with the neutralizing MIM taken out. Node by node at the
+strobe instant, ain - aref is off its settled value by only -2.7 mV, but pa
+is 10.5 mV high and pb 9.4 mV low. The waveforms show why. As A turns on from
+off, cs drops and kicks aref 40 mV down within the ramp. pa rises 0.5 V
+through its own pole, so the neutralizing MIM's charge arrives about 300 ps
+after the kick. aref then overshoots by 10 mV, ain - aref reaches -24 mV
+0.3 ns after the ramp, and the preamp is still recovering from that when the
+strobe comes.
+
+Further attempts, each on a copy of the extracted core with the MIM's
+instance changed, read with the settling bench (ss_cold, 0.2 V, the worst
+case) and core_edges at tt (62.5 ps on the same copy as drawn):
+
+=====================================  ===================  ====================
+neutralizing MIM                       settling residue     core_edges at tt
+=====================================  ===================  ====================
+pa to aref, 2.83 um (drawn)            18.8 mV              62.5 ps
+none                                   3.4 mV               91.5 ps
+stage output outn to aref, 1.7 um      7.8 mV               82.9 ps
+stage output outn to aref, 2.8 um      (not run)            79.2 ps
+cascode source dpa to aref, 4.5 um     16.5 mV              69.2 ps
+cascode source dpa to aref, 5.2 um     20.9 mV              61.3 ps
+=====================================  ===================  ====================
+
+The stage output swings alike in both directions, since the 1.8 V stage
+limits, but its correction comes later still and barely helps the
+dispersion. The cascode source follows the pair's current faster than pa and
+with a gentler limit, yet at equal dispersion it leaves the same residue as
+pa. Smaller pa units under the new decide bench (2.0, 2.2, 2.4 and 2.6 um)
+all still give 4 errors at ss_cold and 0.2 V, and 2.2 to 2.6 um also at
+ss_hot. The design keeps the 2.83 um unit, which holds the dispersion rows,
+and decide stays on the pending list with these attempts. What is left is
+the kick itself. Less of it needs a smaller pair, which the offset row
+forbids, or a stiffer aref. The reference divider's current comes out of the
+reference follower's sources, and at half its resistance it would take their
+whole 1.8 mA at 2.8 V, while more follower units cost power that the row
+no longer has (29.4 of 30 mW).
+
+Drive and load of the core, drawn
+---------------------------------
+
+signoff judged core_dispersion unmet while the bench's followers, latches
+and bias had no layout, although their figures came from the extracted core.
+All three are now drawn from the kit's generators and are clean in DRC and
+LVS (``signoff run signoff/core.toml``), so core_edges runs on extractions
+only:
+
+===============  ============  ===============================================
+cell             area (um^2)   extraction
+===============  ============  ===============================================
+strobe_follower  262           about 27 fF a unit on out, well included
+strobe_latch     1036          outputs 26 fF each, track 33, hold 24, tail 48 fF
+strobe_bias      25874         vbpf 30, vbpt 21, vbps 12, vbn 104 fF to vss
+===============  ============  ===============================================
+
+The latch's first layout passed LVS with 0.78 fF from clkb to inn against
+0.03 fF to inp; its lines and shields were rearranged until every clock
+coupling was under 0.05 fF and the two sides' totals agreed within 0.1 fF.
+The estimates in the schematics were 4 fF on each latch output and 3 fF on
+its inner nodes, well under the extraction.
+
+The comparator's configuration still simulates these three cells from their
+schematics, because function and dispersion read their devices by name, and
+an extraction renumbers them. The schematics now carry no wiring (LVS refuses
+ideal elements), so the comparator carries it: the follower wells and wires
+as first estimated, and the latch's outputs and inputs from its extraction.
+The latch's inner nodes can't be reached from the comparator and are only in
+core_edges.
+
+Two more fixes came with this. The attenuators' end dummies now sit on their
+divider's well, so their poly no longer loads sin, and core_edges and
+core_bias now wire the threshold filter, the sref load and the reference well
+as the comparator does since the trip shift fix (they still had the 3.6 pF
+filter and the well on the filtered threshold). core_edges on all four
+extractions reads 64.3, 56.6, 52.4 and 63.4 ps at tt, ss_hot, ss_cold and
+ff_cold.
+
+With the latch's extracted load on the master, the comparator's dispersion at
+tt went from 70.1 to 73.2 ps and every delay grew by about 10 ps (``signoff
+sim signoff/strobe.toml dispersion function --corner tt``). Noise at ss_hot
+reads 0.795 mV.
+
+The offset at 2.8 V now reads 6.24 mV (30 samples at tt, ``signoff sim
+signoff/strobe.toml offset --corner tt --at vref=2.8``). The netlist changed,
+so the same seeds drew other samples. The last CI run's 5.76 mV and this one
+lie within the spread of a 30-sample sigma (about 13 %), so the row has no
+real margin at 2.8 V, where the divider ratio term of 2.9 mV adds to the
+pair's 4.2 mV. The attempts on it are under Offset above.
+
+
 The model
 =========
 
