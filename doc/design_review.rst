@@ -262,3 +262,26 @@ notes give the history.
        filter doubled to 7.2 pF and sref got 3.6 pF, which keeps the noise
        at its level (design notes, Trip shift after a step from a rail).
      - ``bias_kick`` (row ``kick_trip_shift``), ``noise``.
+   * - R24
+     - The decide bench's 200 ps step limit flipped marginal bits: with a
+       2.0 um neutralizing unit at ss_hot and 0.2 V it gave 4 errors where a
+       20 ps limit gave none, and the last CI run's errors at 1.5 and 2.8 V
+       came from it.
+     - misreads decide
+     - A marker source puts a breakpoint every 20 ps inside the checked bits,
+       and the rests keep 200 ps. Its latched outputs agree with a 20 ps run
+       within 1.1 mV (design notes, The decide bench's step limit).
+     - ``decide`` at every corner and threshold.
+   * - R25
+     - core_edges and core_bias still wired the threshold filter at 3.6 pF,
+       no sref load and the reference well on the filtered threshold, as the
+       comparator was before R23. The core's sign-off also read its row as
+       unmet while the followers, latches and bias in its bench had no
+       layout.
+     - core row not signed off
+     - Both benches now wire the reference as the comparator does, and the
+       follower, latch and bias are drawn (DRC and LVS clean), so core_edges
+       runs on extractions only. The comparator carries those cells' wiring,
+       since its benches still simulate them from their schematics.
+     - ``signoff run signoff/core.toml`` (row ``core_dispersion``),
+       ``function`` and ``dispersion``.
