@@ -2,7 +2,7 @@
 
 Run from the project's root, after `signoff run signoff/strobe.toml` and `make layout`:
 
-    python3 doc/make_plots.py --run build/signoff/strobe --gds build/gds/strobe_core.gds --out doc/plots
+    python3 doc/make_plots.py --run build/signoff/strobe --out doc/plots
 
 The layout picture needs the klayout module, which $PYTHON_EXE has; the script runs it there.
 """
@@ -122,32 +122,40 @@ LAYOUT_SCRIPT = """
 import sys
 import klayout.db as db
 import klayout.lay as lay
-gds, lyp, png = sys.argv[1:4]
+gds, lyp, png, width = sys.argv[1:5]
 view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
-view.save_image_with_options(png, 420, 1300, 0, 0, 0, db.DBox(), False)
+box = view.cellview(0).cell.dbbox()
+width = int(width)
+height = max(100, min(1300, int(width * box.height() / box.width())))
+view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
 """
 
 
 def plot_layout(gds, out):
+    """One picture a cell, named after it without the strobe_ prefix (core_layout.png)."""
     if not gds.is_file():
         raise PlotError(f"no GDS at {gds}; run make layout")
     lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     python = os.environ.get("PYTHON_EXE", sys.executable)
-    done = subprocess.run([python, "-c", LAYOUT_SCRIPT, str(gds), str(lyp), str(out / "core_layout.png")],
+    png = out / f"{gds.stem.removeprefix('strobe_')}_layout.png"
+    width = 420 if gds.stem == "strobe_core" else 300
+    done = subprocess.run([python, "-c", LAYOUT_SCRIPT, str(gds), str(lyp), str(png), str(width)],
                           capture_output=True, text=True)
     if done.returncode != 0:
-        raise PlotError(f"the layout picture failed: {done.stderr.strip()}")
+        raise PlotError(f"the layout picture of {gds} failed: {done.stderr.strip()}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", type=Path, default=Path("build/signoff/strobe"))
-    parser.add_argument("--gds", type=Path, default=Path("build/gds/strobe_core.gds"))
+    parser.add_argument("--gds", type=Path, nargs="+",
+                        default=[Path(f"build/gds/{cell}.gds") for cell in ("strobe_core", "strobe_follower",
+                                                                             "strobe_latch", "strobe_bias")])
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     options = parser.parse_args(argv)
 
@@ -160,7 +168,8 @@ def main(argv=None):
         plot_delays(options.run, options.out, plt)
         plot_corners(options.run, options.out, plt)
         plot_noise(options.run, options.out, plt)
-        plot_layout(options.gds, options.out)
+        for gds in options.gds:
+            plot_layout(gds, options.out)
     except PlotError as error:
         print(f"make_plots: {error}", file=sys.stderr)
         return 1
