@@ -29,12 +29,12 @@ without loading the follower's output.
 
 | cell | file | contents |
 |---|---|---|
-| strobe_follower | cells/strobe_follower.spice | one follower unit: pfet_g5v0d10v5 with its body on its source, and its current source |
+| strobe_follower | cells/strobe_follower.spice, layout/strobe_follower.tcl | one follower unit: pfet_g5v0d10v5 with its body on its source, and its current source |
 | strobe_divider | cells/strobe_divider.spice | res_high_po attenuator, 2 units over 3, one instance per strip |
 | strobe_preamp | cells/strobe_preamp.spice | cascoded 5 V PMOS pair, pfet_01v8 shifters, nfet_01v8 stage |
 | strobe_core | cells/strobe_core.spice, layout/strobe_core.tcl | both attenuators, the feed-forward MIM and the preamp; drawn by a Magic script |
-| strobe_latch | cells/strobe_latch.spice | CML latch, transparent while clk is low (master and slave) |
-| strobe_bias | cells/strobe_bias.spice | mirrors from IBIAS, power-down |
+| strobe_latch | cells/strobe_latch.spice, layout/strobe_latch.tcl | CML latch, transparent while clk is low (master and slave) |
+| strobe_bias | cells/strobe_bias.spice, layout/strobe_bias.tcl | mirrors from IBIAS, power-down |
 | strobe_comparator | cells/strobe_comparator.spice | top level |
 
 ## Ports
@@ -107,7 +107,7 @@ signoff/pending.
 From a fresh clone:
 
 ```
-make layout        # draws the core: build/gds/strobe_core.gds (never committed)
+make layout        # draws the core, follower, latch and bias: build/gds/*.gds (never committed)
 make dispersion    # the main job: the dispersion measurement at typical on every core, then its edge table
 make test          # the tests of the project's own measurement code
 ```
