@@ -652,13 +652,15 @@ Crossings of the ranges
 ``make crossings`` runs each block's shortest bench at ff at 100 C with
 1.71 and 4.75 V (ff_hot_low), at ss with low resistors and capacitors
 (ss_hot_rc_low) and at ff with high ones (ff_cold_rc_high), on the extracted
-core. On the final design (doc/runs/crossings.txt, commit e15b5e4) function,
-the latch rows, the branch currents and the divider ratio hold at all three.
-decide misses 6 bits at 2.8 V at ff_hot_low and at ss_hot_rc_low and 4 at
-every threshold at ff_cold_rc_high, and the settling residue reaches 19.5 mV,
-the same large-signal error of the neutralizing MIM as at ss. Power reads
-30.97 mW at ff_cold_rc_high, where the power row, given at typical only,
-does not apply. The case stays on the pending list with the decide row.
+core. On the final design (doc/runs/crossings.txt, commit 3c280f2, with the
+decide bench's 20 ps step inside the bits) function, the latch rows, the
+branch currents and the divider ratio hold at all three. decide misses 6 bits
+at every threshold at ff_hot_low and at ss_hot_rc_low, and 4 at 0.2 V at
+ff_cold_rc_high. At the two hot corners with low resistors the gain from the
+pin to the latch falls to 2.9 (6.8 at ss_cold), and the settling residue
+after the 0 V rail reaches 18.3 mV at 2.8 V. Power reads 30.97 mW at
+ff_cold_rc_high, where the power row, given at typical only, does not apply.
+The case stays on the pending list with the decide row.
 
 The decide bench's step limit
 -----------------------------
