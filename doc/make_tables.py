@@ -17,7 +17,7 @@ CONFIGS = ("strobe", "core")
 SOURCES = {
     "latch_op": "schematic (one latch)",
     "model": "model (block runs on the extracted core)",
-    "core_edges": "extracted core alone",
+    "core_edges": "extracted core, followers, latches and bias",
 }
 WHOLE = "extracted core"
 
