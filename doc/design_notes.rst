@@ -680,7 +680,9 @@ With the new bench the design as drawn gives 4 errors at 0.2 V at ss_hot and
 at ss_cold and none at 1.5 and 2.8 V there (``signoff sim
 signoff/strobe.toml decide --corner ss_hot,ss_cold --at vref=0.2,1.5,2.8``).
 The 4 errors at 1.5 V at ss_hot and at ss_cold, and the 2 at 2.8 V at
-ss_cold, of the last CI run came from the step limit.
+ss_cold, of the previous CI run came from the step limit. The step limit had
+also hidden errors: the CI run of commit 7830846 finds 6 at 2.8 V at tt and at
+ff_cold (see The 2.8 V case and the feed-forward MIM).
 
 Decide after the 3.0 V rail at 0.2 V
 ------------------------------------
@@ -725,6 +727,38 @@ forbids, or a stiffer aref. The reference divider's current comes out of the
 reference follower's sources, and at half its resistance it would take their
 whole 1.8 mA at 2.8 V, while more follower units cost power that the row
 no longer has (29.4 of 30 mW).
+
+The 2.8 V case and the feed-forward MIM
+---------------------------------------
+
+At 2.8 V the bits that fail at tt and ff_cold are the high bits after the 0 V
+rail. The settling bench reads -9.3 mV at tt there (-10.2 mV at ff_cold): ain
+still lags at the strobe after the 0 to 2.8 V rise, on which the input
+follower is close to cut-off (follower_current 0.106 mA at tt). The same
+case on a copy with the previous core (the attenuator dummies on sin) reads
+-11.0 mV, so it was there before the new decide bench found it. The latch
+loads that the comparator now carries move it by 0.1 mV.
+
+A larger feed-forward MIM across the input attenuator speeds ain on that
+rise, but after the 3.0 V rail it overshoots on the fall. The settling bench
+over the twelve cases, on copies of the CI run's netlists with both units
+resized (worst residue in mV):
+
+=========  ========  ========  ==============  ==============
+unit (um)  tt 2.8 V  ff_cold   ss_cold 0.2 V   ss_hot 0.2 V
+                     2.8 V
+=========  ========  ========  ==============  ==============
+4.58       9.3       10.2      18.9            19.3
+4.7        7.8       9.7       21.1            22.3
+4.85       5.9       9.1       24.0            26.1
+5.0        3.8       8.4       27.0            30.1
+=========  ========  ========  ==============  ==============
+
+The units also move the slow corners' 2.8 V case the wrong way (7.6 to
+18.1 mV at ss_cold). No size holds every case under the 10 mV of a decide
+bit, since the attenuator's compensation shifts with the capacitor corner,
+so the drawn 4.58 um stays. What would help the 2.8 V case is slew current at
+sin (see Follower current on the fastest rise), which costs power.
 
 Drive and load of the core, drawn
 ---------------------------------
