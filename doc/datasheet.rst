@@ -26,6 +26,7 @@ Block diagram
                                                                       (pa -MIM-> aref)                                      (STBP)     (STBN)
    VREF -10k/7.2p-> follower x4 --sref--> attenuator 0.6 --aref--+
                     |<----------- strobe_core, drawn and extracted ----------->|
+   Followers, latches and bias are drawn too; the comparator's sign-off simulates them from schematics.
    IBIAS, PD --> strobe_bias --> gate lines vbpf, vbpt, vbps, vbn
 
 Ports
@@ -41,7 +42,7 @@ Ports
    * - vin
      - in
      - 0 to 3.0 V
-     - DUT pin. About 460 fF at tt (the follower gates and the input
+     - DUT pin. About 470 fF at tt (the follower gates and the input
        attenuator's n-well), 1.4 nA at 100 C in power-down.
    * - vref
      - in
@@ -96,14 +97,14 @@ Using the IP
 The threshold is a DC input. Its filter's time constant is 72 ns, so a 1 V
 step of the threshold needs about 0.5 us to settle to 1 mV, and a DAC output
 can drive it directly. The DUT's 50 ohm line sees the pin's capacitance (about
-460 fF, from the model's admittance run at tt). The bias input must be a
+474 fF, from the model's admittance run at tt). The bias input must be a
 100 uA current source from vddh's side.
 
 The decision on qp and qn is valid from about 1 ns after the rise of stbp
 until the next rise, and it must be sampled in that window. Offset is not
-trimmed. The offset row is met before calibration (5.76 mV sigma at 2.8 V in
-the run below, against 6 mV), and a tester calibrates each channel's
-threshold anyway.
+trimmed. Its sigma is 5.34, 5.57 and 6.24 mV at 0.2, 1.5 and 2.8 V in the
+run below (30 samples each), against 6 mV, and a tester calibrates each
+channel's threshold anyway.
 
 Power-down is static. With pd high every branch is off and the pin draws only
 the well's junction leakage.
@@ -114,39 +115,44 @@ Known limits
 In the run below these rows are not met, and they stand in signoff/pending
 with their reasons:
 
-- decide: 18 wrong decisions in five of the twelve corner and threshold cases
-  (ss_hot at 0.2 and 1.5 V, ss_cold at 0.2, 1.5 and 2.8 V), each a 10 mV bit
-  right after a full-swing step. The neutralizing MIM that holds the
-  dispersion overcorrects there after a fall from the top rail. At tt and
-  ff_cold every decision is right.
-- settle_residue, the project's own row behind decide: up to 16.6 mV at the
-  pin (ss_cold, 0.2 V) against 5 mV.
+- decide: 20 wrong decisions in four of the twelve corner and threshold
+  cases, each a high bit read low. At 2.8 V at tt and ff_cold it is the bit
+  after the 0 V rail (6 each), where the input follower is close to cut-off
+  on the rise and ain still lags at the strobe. At 0.2 V at ss_hot and
+  ss_cold it is the bit after the 3.0 V rail (4 each), where the
+  neutralizing MIM's charge reaches aref after the pair's kick. The other
+  eight cases are right. The settling behind these errors reaches 19.3 mV at
+  the pin at the decide strobe (row settle_residue).
+- offset_sigma: 6.24 mV at 2.8 V against 6 mV (met at 0.2 and 1.5 V).
+- settle_residue, the project's own row behind decide: up to 19.3 mV at the
+  pin (ss_hot, 0.2 V) against 5 mV.
 - follower_current, a project row: the input follower's current falls to
-  0.039 mA on the fastest 3 V rise at ff_cold, against 0.2 mA.
-- core_ramp_spread, a project row: 42.1 ps at tt against 40 ps.
+  0.052 mA on the fastest 3 V rise at ff_cold, against 0.2 mA.
+- core_ramp_spread, a project row: 40.9 ps at tt against 40 ps.
 
-The drawn core's own configuration ends open on a signoff item, not on its
-figure: core_dispersion reads 52.0 to 64.0 ps against 80 ps on the extracted
-core, and signoff still fails the row because the bench's drive and load
-cells have no layout.
+The drawn cells' own configuration is signed off: DRC and LVS are clean on
+strobe_core, strobe_follower, strobe_latch and strobe_bias, and core_dispersion
+reads 52.4 to 64.3 ps against 80 ps with every cell of its bench extracted.
 
 Performance
 -----------
 
-The figures come from the CI run of commit 382723e (``bash .ci/run`` on a
-clean clone, 22 min 57 s on 8 cores), which ran ``signoff run
+The figures come from the CI run of commit 7830846 (``bash .ci/run`` on a
+clean clone, 25 min 10 s on 8 cores), which ran ``signoff run
 signoff/strobe.toml -j 7`` and ``signoff run signoff/core.toml -j 2``. On
-the extracted core the dispersion is 62.3 to 70.1 ps over the four corners
-(70.1 ps at tt), the core alone gives 52.0 to 64.0 ps, and the model gives
-72.35 ps at tt, 2.28 ps from the transistors. Noise is 0.797 mV at ss_hot
-(an estimate from .noise) and power 29.40 mW at tt.
+the extracted core the dispersion is 66.7 to 74.2 ps over the four corners
+(73.5 ps at tt), the drawn cells alone give 52.4 to 64.3 ps, and the model
+gives 78.75 ps at tt, 5.26 ps from the transistors. Noise is 0.795 mV at
+ss_hot (an estimate from .noise) and power 29.39 mW at tt.
 
 The table gives every row of the specification and of the project at each
 corner where it is judged, with its worst figure there. It is generated by
 ``doc/make_tables.py`` from the run named in its first line. "extracted core"
 means the whole comparator with strobe_core as drawn by
 ``layout/strobe_core.tcl`` and extracted by signoff (capacitance only), with
-the followers, latches and bias from their schematics; "model" means
+the followers, latches and bias from their schematics and their wiring and
+wells added in the comparator's netlist; core_edges runs the extractions of
+all four drawn cells; "model" means
 ``strobe/model.py`` with its parameters from block runs on that same netlist
 at the corner. Corners: tt (1.8 / 5.0 V, 27 C), ss_hot (1.71 / 4.75 V,
 100 C, high resistors and capacitors), ss_cold (1.71 / 4.75 V, 0 C, high),
@@ -184,7 +190,27 @@ the noise bench's density file) and from the GDS that ``make layout`` builds.
    :width: 35 %
 
    The drawn core, strobe_core (both attenuators with their feed-forward and
-   neutralizing MIM units, and the preamp), rendered from the built GDS.
+   neutralizing MIM units, and the preamp), rendered from the built GDS
+   (94.9 um by 310.5 um, bounding box of the GDS).
+
+.. figure:: plots/latch_layout.png
+   :width: 25 %
+
+   strobe_latch (18.8 um by 55.1 um): loads, track pair with its
+   neutralization devices, cross-coupled pair between the halves of the clock
+   pair, and the tail.
+
+.. figure:: plots/follower_layout.png
+   :width: 25 %
+
+   strobe_follower, one unit (12.6 um by 20.8 um): the follower in its own
+   well on out, the current source in a well on vddh.
+
+.. figure:: plots/bias_layout.png
+   :width: 50 %
+
+   strobe_bias (205.7 um by 125.8 um): mirror rows, the replica resistor
+   string and the 16 MIM decoupling units.
 
 Model
 -----
@@ -198,6 +224,6 @@ dispersion at tt is held within 15 ps of the transistors' by the goal
 model_error_ps. Its jitter is the rms delay over 10,000 model edges of 1 ns
 with noise drawn from the .noise density by a fixed seed, and the worst swing
 (0.2 V) is the figure of the jitter row, a stretch row. In the run above the
-model's dispersion is 72.35 ps at tt (63.6 to 83.1 ps over the corners) and
-its jitter 2.06 to 2.53 ps, which misses the 2 ps stretch limit. Its
+model's dispersion is 78.75 ps at tt (68.9 to 91.2 ps over the corners) and
+its jitter 2.03 to 2.57 ps, which misses the 2 ps stretch limit. Its
 agreement at tt is partly two errors that cancel (design notes, The model).
