@@ -53,45 +53,50 @@ without loading the follower's output.
 
 Every comparator figure below runs the extracted core (strobe_core drawn by
 layout/strobe_core.tcl and extracted by signoff, capacitance only) with the
-followers, latches and bias from their schematics, and the model's figures
-come from strobe/model.py with its block runs on that netlist. They come from
-the CI run of commit 382723e (`bash .ci/run` on a clean clone, 22 min 57 s on
-8 cores), at the corners of the specification (tt 1.8/5.0 V 27 C; ss_hot
-1.71/4.75 V 100 C; ss_cold 1.71/4.75 V 0 C; ff_cold 1.89/5.25 V 0 C). Rows
-marked pending are on signoff/pending with their reasons, and the design
-notes record the attempts. doc/datasheet.rst gives every row at every corner.
+followers, latches and bias from their schematics, whose wiring and wells the
+comparator's netlist carries, and the model's figures come from
+strobe/model.py with its block runs on that netlist. core_dispersion runs the
+extractions of all four drawn cells. They come from the CI run of commit
+7830846 (`bash .ci/run` on a clean clone, 25 min 10 s on 8 cores), at the
+corners of the specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C;
+ss_cold 1.71/4.75 V 0 C; ff_cold 1.89/5.25 V 0 C). Rows marked pending are on
+signoff/pending with their reasons, and the design notes record the attempts.
+doc/datasheet.rst gives every row at every corner.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | function_tt: wrong decisions, 400 MHz, typical | 0 | 0 | tt | met |
 | function: wrong decisions, every corner | 0 | 0 | all four corners | met |
-| dispersion, every corner | 80 ps | 70.1 ps (62.3 to 70.1) | tt | met |
-| dispersion_tt | 80 ps | 70.1 ps | tt | met |
-| dispersion_stretch | 40 ps | 70.1 ps | tt | missed (stretch, gates nothing) |
-| decide: 10 mV beyond the trip point, 0.2 to 2.8 V | 0 | 4 | ss_hot and ss_cold (18 errors in 5 of 12 cases) | missed, pending |
-| offset_sigma, 30 samples | 6 mV | 5.76 mV (5.09 to 5.76) | tt, 2.8 V | met |
-| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.797 mV | ss_hot | met |
+| dispersion, every corner | 80 ps | 74.2 ps (66.7 to 74.2) | ss_hot | met |
+| dispersion_tt | 80 ps | 73.5 ps | tt | met |
+| dispersion_stretch | 40 ps | 74.2 ps | ss_hot | missed (stretch, gates nothing) |
+| decide: 10 mV beyond the trip point, 0.2 to 2.8 V | 0 | 6 | tt and ff_cold at 2.8 V (20 errors in 4 of 12 cases) | missed, pending |
+| offset_sigma, 30 samples | 6 mV | 6.24 mV (5.34 to 6.24) | tt, 2.8 V | missed, pending |
+| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.795 mV | ss_hot | met |
 | pd_leakage at 100 C | 10 nA | 1.37 nA | every corner | met |
-| power at 400 MHz | 30 mW | 29.40 mW | tt | met |
-| model_dispersion_tt (model) | none | 72.35 ps | tt | printed |
-| goal model_error_ps | 15 ps | 2.28 ps | tt | met |
-| jitter (model, stretch) | 2 ps | 2.53 ps (2.06 to 2.53) | ss_hot | missed (stretch, gates nothing) |
-| core_dispersion (core configuration) | 80 ps | 64.0 ps (52.0 to 64.0) | tt | figure met; the row stays open on a signoff item (pending, 'tool:') |
+| power at 400 MHz | 30 mW | 29.39 mW | tt | met |
+| model_dispersion_tt (model) | none | 78.75 ps | tt | printed |
+| goal model_error_ps | 15 ps | 5.26 ps | tt | met |
+| jitter (model, stretch) | 2 ps | 2.57 ps (2.03 to 2.57) | ss_hot | missed (stretch, gates nothing) |
+| core_dispersion (core configuration, all cells extracted) | 80 ps | 64.3 ps (52.4 to 64.3) | tt | met, SIGNOFF PASS |
 | latch_hold_leak (own row) | 2 % | 1.6e-5 % | ss_cold | met |
 | latch_tail_margin (own row) | 0 mV | 163 mV | ss_cold | met |
 | branch_error (own row) | 10 % | 5.66 % | ss_hot | met |
-| core_branch_error (own row) | 10 % | 2.70 % | ss_cold | met |
-| kick_trip_shift (own row) | +-1 mV | -0.54 mV | ss_hot, 2.8 V | met |
-| core_ramp_spread (own row) | 40 ps | 42.1 ps (31.1 to 42.1) | tt | missed, pending |
-| settle_residue (own row) | 5 mV | 16.6 mV (1.9 to 16.6) | ss_cold, 0.2 V | missed, pending |
-| follower_current (own row) | 0.2 mA | 0.039 mA (0.039 to 0.166) | ff_cold | missed, pending |
+| core_branch_error (own row) | 10 % | 2.66 % | ss_cold | met |
+| kick_trip_shift (own row) | +-1 mV | -0.55 mV | ss_hot, 2.8 V | met |
+| core_ramp_spread (own row) | 40 ps | 40.9 ps (29.0 to 40.9) | tt | missed, pending |
+| settle_residue (own row) | 5 mV | 19.3 mV (0.9 to 19.3) | ss_hot, 0.2 V | missed, pending |
+| follower_current (own row) | 0.2 mA | 0.052 mA (0.052 to 0.190) | ff_cold | missed, pending |
 
-The drawn core is 96.6 um by 308 um, DRC and LVS clean, and its layout fault
-is caught. A 16 fF MIM from the pair's ain-side cascode drain to aref takes
-the pair's gate charge off aref, which had carried most of the core's
-dispersion. It overcorrects after a fall from the top rail, which is where
-the decide errors at the slow corners come from (design notes, Neutralizing
-the aref kick). The attenuator wells hang on the pin and on sref.
+The drawn core is 94.9 um by 310.5 um. It and the follower, latch and bias
+cells are DRC and LVS clean, and the layout fault is caught. A 16 fF MIM from
+the pair's ain-side cascode drain to aref takes the pair's gate charge off
+aref, which had carried most of the core's dispersion. Its charge arrives
+after the kick, which is where the decide errors at 0.2 V at the slow corners
+come from; the errors at 2.8 V come from ain lagging after the 0 V rail on
+the fastest rise (design notes, Decide after the 3.0 V rail at 0.2 V, and The
+2.8 V case and the feed-forward MIM). The attenuator wells hang on the pin and
+on sref.
 
 ## Getting started
 
@@ -99,7 +104,7 @@ The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under
 `$PDK_ROOT`, Python 3 with numpy and pytest (`python3 -m pip install -r
 requirements.txt`), GNU make, and `signoff`, the sign-off command installed on
 the design machines. signoff runs every bench at every corner, checks the
-drawn core's DRC and LVS and simulates its extraction, and judges the figures;
+drawn cells' DRC and LVS and simulates its extraction, and judges the figures;
 its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list,
 signoff/pending.
