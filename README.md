@@ -104,7 +104,7 @@ The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under
 `$PDK_ROOT`, Python 3 with numpy and pytest (`python3 -m pip install -r
 requirements.txt`), GNU make, and `signoff`, the sign-off command installed on
 the design machines. signoff runs every bench at every corner, checks the
-drawn cells' DRC and LVS and simulates its extraction, and judges the figures;
+drawn cells' DRC and LVS and simulates their extractions, and judges the figures;
 its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list,
 signoff/pending.
