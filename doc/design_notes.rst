@@ -646,6 +646,12 @@ took 22 min 57 s on 8 cores: 98 tests passed, the core configuration ended
 SIGNOFF OPEN after about 12 minutes on its 'tool:' row, and the comparator
 SIGNOFF OPEN after 1286 s of spec checks, with exit 0.
 
+With the follower, latch and bias drawn and the decide bench's 20 ps step
+inside the bits, ``bash .ci/run`` on a clean clone of commit 7830846 with an
+empty HOME took 25 min 10 s on 8 cores, with exit 0: 98 tests passed, the
+core configuration ended SIGNOFF PASS after 952 s of spec checks on its two
+cores, and the comparator SIGNOFF OPEN after 1421 s of spec checks on seven.
+
 Crossings of the ranges
 -----------------------
 
