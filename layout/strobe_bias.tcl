@@ -70,15 +70,7 @@ set channel_gap 2.0
 # --------------------------------------------------------------------------
 # helpers
 
-proc grid {value} { return [expr {int(round($value * 200.0))}] }
-proc um {value} { return [expr {$value / 200.0}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    paint $layer
-}
+source [file join [file dirname [info script]] placement.tcl]
 
 # contact of the given type centred on x y, with both metals around it
 array set via_size {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
@@ -102,57 +94,6 @@ proc stack {from to x y} {
     set b [lsearch $metal_order $to]
     if {$a > $b} {lassign [list $b $a] a b}
     for {set k $a} {$k < $b} {incr k} {via $via_above([lindex $metal_order $k]) $x $y}
-}
-
-# the generator's contacts are recorded as it draws them
-rename sky130::draw_contact sky130::draw_contact_kit
-proc sky130::draw_contact {w h s o x atype ctype mtype {orient vert}} {
-    set extent [sky130::draw_contact_kit $w $h $s $o $x $atype $ctype $mtype $orient]
-    # the generators size a device first with every layer locked; skip that pass
-    if {[llength [tech lock]] < 60} {
-        lassign [box values] x0 y0 x1 y1
-        lappend ::drawn_contacts [list $ctype [um [expr {($x0 + $x1) / 2.0}]] [um [expr {($y0 + $y1) / 2.0}]] {*}$extent]
-    }
-    return $extent
-}
-
-# one generated cell: its name, bounding box and contacts (um, cell coordinates)
-array set made {}
-proc device {type args} {
-    global made
-    set key [list $type {*}$args]
-    if {[info exists made($key)]} {return $made($key)}
-    set ::drawn_contacts {}
-    set cell [magic::gencell_makecell sky130::$type {*}[dict merge [sky130::${type}_defaults] $args]]
-    set contacts [lsort -unique $::drawn_contacts]
-    load $cell
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    load strobe_bias
-    set made($key) [dict create cell $cell bbox [list [um $x0] [um $y0] [um $x1] [um $y1]] contacts $contacts]
-    return $made($key)
-}
-
-# place a generated cell with its origin at x y; returns its contacts in top-cell coordinates
-proc place {dev name x y} {
-    box values 0 0 0 0
-    getcell [dict get $dev cell] child 0 0 parent [grid $x] [grid $y]
-    identify $name
-    set contacts {}
-    foreach c [dict get $dev contacts] {
-        lassign $c type cx cy x0 y0 x1 y1
-        lappend contacts [list $type [expr {$x + $cx}] [expr {$y + $cy}] \
-            [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
-    }
-    return $contacts
-}
-
-proc contacts_of {contacts types} {
-    set found {}
-    foreach c $contacts {
-        if {[lsearch $types [lindex $c 0]] >= 0} {lappend found $c}
-    }
-    return $found
 }
 
 # rails: taps(net y) holds the x of each via onto an m2 rail
@@ -244,14 +185,14 @@ proc mos_row {devices x_right y_top} {
     }
 
     foreach entry $placed {
-        lassign $entry d contacts
+        lassign $entry d placement
         lassign $d name type w l nf drain gate source body
-        set ring [lsort -real -index 2 [contacts_of $contacts {psc nsc mvpsc mvnsc}]]
+        set ring [lsort -real -index 2 [contacts_of $placement {psc nsc mvpsc mvnsc}]]
         set north_y [lindex $ring end 2]
         set south_y [lindex $ring 0 2]
         set west_x [lindex [lsort -real -index 1 $ring] 0 1]
 
-        set diff [contacts_of $contacts {pdc ndc mvpdc mvndc}]
+        set diff [contacts_of $placement {pdc ndc mvpdc mvndc}]
         set columns [lsort -real -unique [lmap c $diff {lindex $c 1}]]
         set tied 0
         foreach cx $columns k [lsearch -all $columns *] {
@@ -263,7 +204,7 @@ proc mos_row {devices x_right y_top} {
                 set tied 1
             }
         }
-        foreach g [contacts_of $contacts {pc}] {
+        foreach g [contacts_of $placement {pc}] {
             stub $gate [lindex $g 1] [lindex $g 2] $rail_y($gate,s)
         }
         if {!$tied} {
@@ -287,15 +228,15 @@ proc resistor_row {x_right y_top mirrored} {
     lassign [dict get $dev bbox] x0 y0 x1 y1
     set rails [expr {$mirrored ? {vss} : {vss vpa}}]
     set y [expr {$y_top - 2 * $rail_clearance - [llength $rails] * $rail_pitch - $y1}]
-    set contacts [place $dev replica_[expr {$mirrored ? "south" : "north"}] [expr {$x_right - $x1}] $y]
-    set ring [lsort -real -index 2 [contacts_of $contacts {psc}]]
+    set placement [place $dev replica_[expr {$mirrored ? "south" : "north"}] [expr {$x_right - $x1}] $y]
+    set ring [lsort -real -index 2 [contacts_of $placement {psc}]]
     set ring_y(north) [lindex $ring end 2]
     set ring_y(south) [lindex $ring 0 2]
     foreach net $rails k [lsearch -all $rails *] {
         set rail_y($net) [expr {$ring_y(north) + $rail_clearance + $k * $rail_pitch}]
     }
 
-    set ends [lsort -real -index 2 [contacts_of $contacts {xpc}]]
+    set ends [lsort -real -index 2 [contacts_of $placement {xpc}]]
     set xs [lsort -real -unique [lmap c $ends {lindex $c 1}]]
     set end_y(north) [lindex $ends end 2]
     set end_y(south) [lindex $ends 0 2]
@@ -324,8 +265,9 @@ proc resistor_row {x_right y_top mirrored} {
 # --------------------------------------------------------------------------
 # drawing
 
-cellname create strobe_bias
-load strobe_bias
+set top strobe_bias
+cellname create $top
+load $top
 
 # rows flush east
 set x_right 0.0

@@ -22,15 +22,7 @@ set output build/gds/strobe_follower.gds
 # --------------------------------------------------------------------------
 # helpers
 
-proc grid {value} { return [expr {int(round($value * 200.0))}] }
-proc um {value} { return [expr {$value / 200.0}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    paint $layer
-}
+source [file join [file dirname [info script]] placement.tcl]
 
 # contact of the given type centred on x y, with both metals around it
 array set via_size {mcon 0.17 via1 0.26}
@@ -45,49 +37,6 @@ proc via {type x y {width 0} {height 0}} {
         rect $layer [expr {$x - $hw - $mx}] [expr {$y - $hh - $my}] [expr {$x + $hw + $mx}] [expr {$y + $hh + $my}]
     }
     rect $type [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
-# the generator's contacts are recorded as it draws them
-rename sky130::draw_contact sky130::draw_contact_kit
-proc sky130::draw_contact {w h s o x atype ctype mtype {orient vert}} {
-    set extent [sky130::draw_contact_kit $w $h $s $o $x $atype $ctype $mtype $orient]
-    # the generators size a device first with every layer locked; skip that pass
-    if {[llength [tech lock]] < 60} {
-        lassign [box values] x0 y0 x1 y1
-        lappend ::drawn_contacts [list $ctype [um [expr {($x0 + $x1) / 2.0}]] [um [expr {($y0 + $y1) / 2.0}]] {*}$extent]
-    }
-    return $extent
-}
-
-# one generated cell: its name, bounding box and contacts (um, cell coordinates)
-proc device {type args} {
-    set ::drawn_contacts {}
-    set cell [magic::gencell_makecell sky130::$type {*}[dict merge [sky130::${type}_defaults] $args]]
-    set contacts [lsort -unique $::drawn_contacts]
-    load $cell
-    select top cell
-    set bbox [lmap v [box values] {um $v}]
-    load $::top
-    return [dict create cell $cell bbox $bbox contacts $contacts]
-}
-
-# place a generated cell with its origin at x y; returns its bounding box and contacts there
-proc place {dev name x y} {
-    box values 0 0 0 0
-    getcell [dict get $dev cell] child 0 0 parent [grid $x] [grid $y]
-    identify $name
-    lassign [dict get $dev bbox] x0 y0 x1 y1
-    set moved {}
-    foreach c [dict get $dev contacts] {
-        lassign $c ctype cx cy ex0 ey0 ex1 ey1
-        lappend moved [list $ctype [expr {$x + $cx}] [expr {$y + $cy}] \
-            [expr {$x + $ex0}] [expr {$y + $ey0}] [expr {$x + $ex1}] [expr {$y + $ey1}]]
-    }
-    return [dict create bbox [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]] contacts $moved]
-}
-
-proc contacts_of {dev types} {
-    lmap c [dict get $dev contacts] {expr {[lsearch $types [lindex $c 0]] >= 0 ? $c : [continue]}}
 }
 
 # x of every source/drain column, west to east
