@@ -117,11 +117,12 @@ with their reasons:
 
 - decide: 20 wrong decisions in four of the twelve corner and threshold
   cases, each a high bit read low. At 2.8 V at tt and ff_cold it is the bit
-  after the 0 V rail (6 each), where the input follower is close to cut-off
-  on the rise and ain still lags at the strobe. At 0.2 V at ss_hot and
-  ss_cold it is the bit after the 3.0 V rail (4 each), where the
-  neutralizing MIM's charge reaches aref after the pair's kick. The other
-  eight cases are right. The settling behind these errors reaches 19.3 mV at
+  after the 0 V rail (6 each). On that rise the pair's common source climbs
+  about 1.5 V while the aref-side devices are off and kicks aref up by about
+  100 mV (tt), and aref and the preamp are still recovering at the strobe.
+  At 0.2 V at ss_hot and ss_cold it is the bit after the 3.0 V rail (4
+  each), where the neutralizing MIM's charge reaches aref after the pair's
+  kick. The other eight cases are right. The settling behind these errors reaches 19.3 mV at
   the pin at the decide strobe (row settle_residue).
 - offset_sigma: 6.24 mV at 2.8 V against 6 mV (met at 0.2 and 1.5 V).
 - settle_residue, the project's own row behind decide: up to 19.3 mV at the

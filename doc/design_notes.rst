@@ -738,17 +738,21 @@ The 2.8 V case and the feed-forward MIM
 ---------------------------------------
 
 At 2.8 V the bits that fail at tt and ff_cold are the high bits after the 0 V
-rail. The settling bench reads -9.3 mV at tt there (-10.2 mV at ff_cold): ain
-still lags at the strobe after the 0 to 2.8 V rise, on which the input
-follower is close to cut-off (follower_current 0.106 mA at tt). The same
-case on a copy with the previous core (the attenuator dummies on sin) reads
+rail. The settling bench reads -9.3 mV at tt there (-10.2 mV at ff_cold). On
+the 0 to 2.8 V rise, ain settles early (0.2 mV off at the strobe), but cs
+rises about 1.5 V while the aref-side devices are still off, and their
+gate-source overlap kicks aref up by 102 mV, 0.7 ns before the strobe. At the
+strobe aref is still 1.7 mV high and pa - pb 9.5 mV off, as the preamp
+recovers from that overdrive. pa swings only 0.16 V on this edge, so the
+neutralizing MIM takes little of the kick (10.6 mV without it). The same case
+on a copy with the previous core (the attenuator dummies on sin) reads
 -11.0 mV, so it was there before the new decide bench found it. The latch
 loads that the comparator now carries move it by 0.1 mV.
 
-A larger feed-forward MIM across the input attenuator speeds ain on that
-rise, but after the 3.0 V rail it overshoots on the fall. The settling bench
-over the twelve cases, on copies of the CI run's netlists with both units
-resized (worst residue in mV):
+A larger feed-forward MIM across the input attenuator moves ain ahead to make
+up for aref, but after the 3.0 V rail it overshoots on the fall. The settling
+bench over the twelve cases, on copies of the CI run's netlists with both
+units resized (worst residue in mV):
 
 =========  ========  ========  ==============  ==============
 unit (um)  tt 2.8 V  ff_cold   ss_cold 0.2 V   ss_hot 0.2 V
@@ -761,10 +765,17 @@ unit (um)  tt 2.8 V  ff_cold   ss_cold 0.2 V   ss_hot 0.2 V
 =========  ========  ========  ==============  ==============
 
 The units also move the slow corners' 2.8 V case the wrong way (7.6 to
-18.1 mV at ss_cold). No size holds every case under the 10 mV of a decide
-bit, since the attenuator's compensation shifts with the capacitor corner,
-so the drawn 4.58 um stays. What would help the 2.8 V case is slew current at
-sin (see Follower current on the fastest rise), which costs power.
+18.1 mV at ss_cold). We also fed the feed-forward units from the pin (win)
+in place of sin, so that the edge reaches ain without the follower. With
+4.58 um units that read 6.9 and 9.6 mV at tt and ff_cold at 2.8 V and 22.2 and
+24.7 mV at ss_cold and ss_hot at 0.2 V; with 4.0 um units 13.8, 11.7, 11.6 and
+10.3 mV. No size and no source holds every case under the 10 mV of a decide
+bit, so the drawn 4.58 um units on sin stay. Both failing cases are the
+pair's large-signal kick on aref, once through the aref-side devices' state
+change (0.2 V) and once through their overlap while off (2.8 V), recovering
+through the reference tap's 1.1 kohm. A stiffer reference tap, or a common
+source that does not follow ain far below aref, would take both, and each is
+a change of the front end's architecture.
 
 Drive and load of the core, drawn
 ---------------------------------

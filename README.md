@@ -93,9 +93,9 @@ cells are DRC and LVS clean, and the layout fault is caught. A 16 fF MIM from
 the pair's ain-side cascode drain to aref takes the pair's gate charge off
 aref, which had carried most of the core's dispersion. Its charge arrives
 after the kick, which is where the decide errors at 0.2 V at the slow corners
-come from; the errors at 2.8 V come from ain lagging after the 0 V rail on
-the fastest rise (design notes, Decide after the 3.0 V rail at 0.2 V, and The
-2.8 V case and the feed-forward MIM). The attenuator wells hang on the pin and
+come from; the errors at 2.8 V come from the pair's common source kicking aref
+on the rise after the 0 V rail (design notes, Decide after the 3.0 V rail at
+0.2 V, and The 2.8 V case and the feed-forward MIM). The attenuator wells hang on the pin and
 on sref.
 
 ## Getting started
