@@ -22,9 +22,13 @@ test: decks
 # the main job: the dispersion measurement at typical, with its edge table, on every core
 DISPERSION_JOBS ?= $(shell nproc)
 
+# signoff sim exits 1 on a missed row (follower_current is one), so the table is printed first and
+# the exit status kept; the out folder is emptied by each run, so no stale table can be printed
 dispersion: decks
-	DISPERSION_JOBS=$(DISPERSION_JOBS) signoff sim $(CONFIG) dispersion --corner tt --out build/dispersion
-	@$(PYTHON) -m strobe.edge_table build/dispersion/spec/dispersion/tt/dispersion_edges.csv
+	@status=0; \
+	DISPERSION_JOBS=$(DISPERSION_JOBS) signoff sim $(CONFIG) dispersion --corner tt --out build/dispersion || status=$$?; \
+	$(PYTHON) -m strobe.edge_table build/dispersion/spec/dispersion/tt/dispersion_edges.csv || exit 1; \
+	exit $$status
 
 signoff: decks
 	signoff run $(CONFIG)

@@ -652,6 +652,12 @@ empty HOME took 25 min 10 s on 8 cores, with exit 0: 98 tests passed, the
 core configuration ended SIGNOFF PASS after 952 s of spec checks on its two
 cores, and the comparator SIGNOFF OPEN after 1421 s of spec checks on seven.
 
+``make dispersion`` (tt, DISPERSION_JOBS from nproc, so 8 ngspice runs at a
+time) took 2 min 58 s on the final design and printed its edge table. Until
+then the target stopped before the table whenever signoff sim exited 1 on a
+missed row (follower_current is one); it now prints the table first and keeps
+the exit status.
+
 Crossings of the ranges
 -----------------------
 
