@@ -23,7 +23,7 @@ without loading the follower's output.
     |                              (well on vin)     +-> 5 V PMOS pair -> pfet_01v8   -> nfet_01v8 -lp/ln-> master --> slave --> QP/QN
  VREF -10k/7.2p-> follower x4 -sref-> divider 0.6 --aref-+   (cascoded,       shifters       stage         (STBP)     (STBN)
              (same units, one bias line) (well on sref)      R loads)
-             |<------------------------ strobe_core, the drawn block -------------------------->|
+             |<------------------------ strobe_core, drawn as one block ------------------------>|
  IBIAS, PD -> strobe_bias -> decoupled gate lines vbpf, vbpt, vbps, vbn
 ```
 
@@ -140,7 +140,7 @@ Longer runs outside CI are make targets whose results are kept in doc/runs/
 | core_ramps | zero crossing of ain - aref for the 18 dispersion ramps, RC at ain |
 | preamp_ac | gain and bandwidth of the loaded preamp |
 | divider_ratio | the attenuator's ratio and one unit's resistance |
-| core_edges (core configuration) | the drawn core alone, driven by the followers and loaded by the master: spread of the outp - outn zero crossing over the 18 dispersion ramps |
+| core_edges (core configuration) | the drawn core, driven by the drawn followers and loaded by the drawn master latch, all extracted: spread of the outp - outn zero crossing over the 18 dispersion ramps |
 
 ## Documents
 
