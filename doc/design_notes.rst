@@ -651,6 +651,11 @@ inside the bits, ``bash .ci/run`` on a clean clone of commit 7830846 with an
 empty HOME took 25 min 10 s on 8 cores, with exit 0: 98 tests passed, the
 core configuration ended SIGNOFF PASS after 952 s of spec checks on its two
 cores, and the comparator SIGNOFF OPEN after 1421 s of spec checks on seven.
+After the layout scripts were given their shared helpers (the GDS unchanged in
+geometry and labels) and the documents were brought up to date, ``bash
+.ci/run`` on a clean clone of commit 7227bcb took 24 min 17 s, with exit 0 and
+the same verdicts, and every figure in both configurations' spec/values.csv
+equal to the run of 7830846.
 
 ``make dispersion`` (tt, DISPERSION_JOBS from nproc, so 8 ngspice runs at a
 time) took 2 min 58 s on the final design and printed its edge table. Until
