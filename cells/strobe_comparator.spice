@@ -26,7 +26,7 @@ XCVREF4 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * reference follower load, 3.6 pF
 * With the reference attenuator's well on sref its poly no longer shunts the follower's noise at the
 * tap, which raised the noise at ss_hot by about 7 uV. Two units took it back to 0.790 mV, before the
-* preamp's neutralizing MIM, which brings it to 0.797 mV.
+* preamp's neutralizing MIM and the drawn cells' wiring, with which it reads 0.795 mV.
 XCSREF1 sref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCSREF2 sref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

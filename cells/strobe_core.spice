@@ -18,8 +18,8 @@ XDIVR sref aref vss wref strobe_divider w=5.73 l=31.8
 * makes the attenuator nearly flat in frequency. No MIM goes from either tap to vss: every
 * femtofarad there slows the tail after a full-swing step (a tap-to-vss unit on each side tripled the
 * residue at the decide strobe), and aref must shed the pair's gate charge as fast as it can.
-* The size sits between two misses on the drawn core: with 4.45 um units ain lags at tt (6 decide errors
-* at 2.8 V), with 4.7 um it overshoots at ss_cold (2 errors at 2.8 V).
+* Larger units help the 2.8 V decide case at tt and ff_cold and hurt the 0.2 V case at the slow corners,
+* and no size holds both (design notes, The 2.8 V case and the feed-forward MIM).
 XCTI1 ain sin sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58
 XCTI2 ain sin sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58
 

@@ -38,8 +38,10 @@ XMCB pb vss dpb vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.
 * the reference attenuator with a 350 ps tail that fast edges cut short. pa falls on the same edge and
 * takes most of that charge back. 3.94 um overcorrects and raises the settling residue at ss_hot.
 * After a fall from the top rail pa swings 0.5 V as the A side turns on from off (0.16 V after a rise
-* from 0 V), and aref overshoots: decide then misses the high bit after the rail at ss_hot (0.2 and 1.5 V)
-* and at ss_cold (every threshold, with the low bit after 0 V at 2.8 V).
+* from 0 V), and its charge reaches aref about 300 ps after the kick: decide then misses the high bit
+* after the 3.0 V rail at 0.2 V at ss_hot and ss_cold. On the rise from 0 V pa swings too little to take
+* the kick through the aref side's overlap, and decide misses the high bit after it at 2.8 V at tt and
+* ff_cold (design notes, Decide after the 3.0 V rail at 0.2 V).
 XCN inn pa sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 
 * loads to vss, 1.1 kohm: two 2.2 kohm strips each, 0.5 V drop at balance
