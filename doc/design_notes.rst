@@ -840,6 +840,161 @@ real margin at 2.8 V, where the divider ratio term of 2.9 mV adds to the
 pair's 4.2 mV. The attempts on it are under Offset above.
 
 
+
+Overdrive recovery
+==================
+
+The notes below come from the work on decide and the settling residue after
+the core was drawn. Study runs were made on copies of the netlist that signoff
+simulates (the comparator with the extracted core, flattened, from a
+``signoff sim`` run folder), edited by a script outside the repository and run
+directly with ngspice under signoff's start-up file (one thread). A copy run
+unchanged gives the bench's figures exactly. Resized devices keep their
+extracted wiring, so the figures of a resize are estimates of a redraw.
+
+The settling bench at every stage
+---------------------------------
+
+The settling bench now reads each stage of the chain at the decide strobe,
+each referred to the pin through its own gain from the long runs of each
+level: ain - aref (the pair's input), the cascode sources dpa - dpb, the
+pair's loads pa - pb, the shifter outputs sa - sb and the master's input
+lp - ln, whose worst case is still the row settle_residue. It also steps
+from a 1.2 us rest at each rail into a high and a low bit. The rests run at a
+1 ns step limit and the bits at 20 ps through the decide bench's marker
+source. At ss_hot and 0.2 V the rests at 1 ns read within 0.01 mV of a run at
+200 ps, and the bits within 0.04 mV of a run at a 2 ps limit. The previous
+deck, at 20 ps without breakpoints, read lp - ln 0.15 mV high there. One run
+takes 89 s against 17 s before.
+
+Over the twelve corner and threshold cases the rest cases read within
+0.35 mV of the short ones (``signoff sim`` of the deck with 200 ps rests at
+every corner and threshold, extracted core), so nothing in the design as
+drawn builds up over a long rest by enough to matter. The rests are there for
+a change that would, as a held reference did.
+
+Where the residue grows
+-----------------------
+
+At the strobe the error at the latch's input is 2.6 to 3.9 times the error
+at the pair's input (settling at tt and 2.8 V after the 0 V rail, and at
+ss_hot and 0.2 V after the 3.0 V rail, extracted core):
+
+=====================  ===========  =========  =======  =======  =======
+case                   ain - aref   dpa - dpb  pa - pb  sa - sb  lp - ln
+=====================  ===========  =========  =======  =======  =======
+tt, 2.8 V, high bit    -3.6 mV      -4.3       -5.2     -7.0     -9.3
+ss_hot, 0.2 V, high    -5.0 mV      -7.2       -11.5    -15.5    -19.1
+=====================  ===========  =========  =======  =======  =======
+
+The pair's input does not settle with one time constant. At ss_hot and 0.2 V
+ain undershoots as the ain-side devices turn on from off and take their gate
+charge from the tap: 32.5 mV below its final value 0.18 ns after the ramp,
+14.5 mV at 0.38 ns and 1.8 mV at the strobe, decaying with 0.4 to 0.55 ns
+near the end. aref is pulled 44 mV down by the common source within the ramp
+and then pushed up to 8.1 mV above its final value 0.58 ns after the ramp by
+the neutralizing MIM, as pa rises 0.45 V. sin itself is within 0.2 mV of its
+final value 0.38 ns after the ramp. So the pair's input carries a tail of a
+few hundred picoseconds, and each stage after it answers that tail with its
+own lag.
+
+An .ac run of the comparator in track at the trip level (extracted core)
+gives each stage's group delay at 10 MHz, the ratio of its differential
+output to the previous stage's:
+
+=======================  ===========  ============  ==========
+stage                    gain         tt, 2.8 V     ss_hot, 0.2 V
+=======================  ===========  ============  ==========
+pair to dpa - dpb        1.2 to 1.3   84 ps         101 ps
+cascodes to pa - pb      2.6          97 ps         116 ps
+shifters to sa - sb      0.9          89 ps         107 ps
+1.8 V stage to lp - ln   3.2 to 3.3   96 ps         115 ps
+=======================  ===========  ============  ==========
+
+The four stages are nearly equal and add to 366 ps at tt and 440 ps at
+ss_hot. A tail that decays as exp(-t/T) comes out of a chain of delay D about
+exp(D/T) times larger at the same instant, which for T of 0.3 to 0.4 ns is
+the factor of 2.6 to 3.9 above. The settling row therefore needs both a
+smaller tail at the pair's input and a faster chain. With the input error held
+to 2.5 mV, the chain's delay must come to about 0.7 T, near 250 ps at ss_hot,
+for the latch's input to stay within 5 mV.
+
+Chain and pair resized
+----------------------
+
+Each attempt below changes only the named devices of the extracted core
+(widths with their junctions, or strip lengths), and reads the worst
+settling residue at the latch's input over the short cases, with the worst
+at the pair's input in parentheses. The power column is the change against
+the 29.39 mW of the power row, from the currents changed.
+
+============================================  =============  ============  =============  ============  ==========
+change                                        ss_hot 0.2 V   ss_cold 0.2   tt 2.8 V       ff_cold 2.8   power
+============================================  =============  ============  =============  ============  ==========
+none (as drawn)                               19.3 (-5.0)    18.9 (-4.9)   9.3 (-3.6)     10.2 (-3.9)   0
+shifter sources at twice the width            20.5 (-4.9)    -             9.5 (-3.6)     -             +0.9 mW
+shifters and sources at half width            16.0 (-5.1)    17.3 (-5.1)   10.3 (-3.6)    11.4 (-3.9)   -0.45 mW
+stage pair at half width and length           15.3 (-5.2)    14.4 (-5.1)   7.9 (-3.6)     8.5 (-3.9)    0
+stage at twice the tail, loads at half R      19.0 (-5.0)    17.1 (-4.8)   7.9 (-3.6)     8.7 (-3.9)    +0.9 mW
+the same with the stage pair at half width    15.1 (-5.1)    13.7 (-5.0)   7.3 (-3.6)     7.9 (-3.9)    +0.9 mW
+tail 1.33 times, pair loads 0.75 R            9.2 (-2.2)     10.7 (-3.1)   10.9 (-4.6)    10.9 (-4.6)   +1.3 mW
+tail 1.2 times, loads 0.83 R, shifters half   10.5 (-3.3)    12.6 (-3.9)   11.3 (-4.2)    11.8 (-4.4)   +0.35 mW
+the same with the stage pair at half size     9.0 (-3.4)     10.2 (-4.0)   8.8 (-4.2)     9.1 (-4.4)    +0.35 mW
+tail 1.33, loads 0.75 R, shifters half, stage  6.1 (-2.4)     7.7 (-3.4)    8.8 (-4.6)     8.9 (-4.6)    +1.8 mW
+cascodes at half width                        8.8 (-1.7)     12.6 (-3.3)   13.5 (-5.3)    13.2 (-5.3)   0
+no cascodes                                   7.7 (+3.1)     -             20.5 (-9.1)    -             0
+no shifters, stage on pa, loads at 2 R        45.9 (-9.1)    -             28.5 (+0.5)    -             -0.9 mW
+pair at half width and twice the length       17.6 (-3.2)    17.1 (-3.9)   8.9 (-3.7)     9.7 (-3.7)    0
+============================================  =============  ============  =============  ============  ==========
+
+The last resize but one combines the tail and load change with half-size
+shifters and the stage at twice the tail, half the load resistance and a
+half-width pair. A smaller stage pair takes capacitance off sa and helps every case, but it
+drops the pin-to-latch gain from 5.2 to 4.1 to 4.4 (3.5 at ff_cold) and
+doubles the stage's offset share. A faster pa (more tail into lower loads) is
+what the 0.2 V cases need, while the 2.8 V cases need the later stages
+faster, and the two together cost 1.8 mW that the power row does not have.
+Narrower cascodes, no cascodes and a longer pair move the error at the
+pair's input from one case to the other. A longer pair keeps its area for
+the offset but halves the gain. Without the shifters the stage's input pair
+hangs on pa behind twice the load resistance, and pa becomes the slowest
+node.
+
+The cascodes and the neutralizing MIM were also swept together (cascodes
+at 0.35, 0.5 and 0.7 of their width, MIM units of none, 2.0 and 2.83 um).
+The best point for the 0.2 V cases, cascodes at half width with 2.0 um,
+read 3.2 and 5.2 mV at ss_hot and ss_cold and 14.2 and 13.8 mV at tt and
+ff_cold at 2.8 V. No point held both families under 10 mV.
+
+Equalizing the preamp while the master holds
+--------------------------------------------
+
+An ideal switch of 200 ohm across pa and pb, closed while stbp is high, was
+put into a study copy to see what a clocked equalizer could give before
+drawing one. It took the 0.2 V cases to 6.1 and 9.1 mV at ss_hot and
+ss_cold, and the 2.8 V cases up to 13.0 and 11.5 mV at tt and ff_cold. The
+error at those cases is not the chain's memory of its saturated state but
+its lag behind the tail at the pair's input, and the equalizer releases pa
+at the end of the ramp with the neutralizing MIM's charge already delivered.
+Across lp and ln the same switch changed nothing. With shifters and the
+1.8 V stage equalized too, the figures were those of pa and pb alone. No
+switch was drawn.
+
+What is left
+------------
+
+At 29.39 mW the chain after the pair runs at about 90 to 115 ps a stage, and
+the pair's input carries a tail of 3.6 to 5.0 mV at the strobe at the two
+failing case families, with opposite signs of sensitivity to every knob that
+moves it (cascode width, neutralizing MIM, feed-forward MIM, pair shape).
+The power-neutral resizes take the worst residue from 19.3 to about 9 to
+10 mV, which is still a decide bit's margin, and cost gain and offset. The
+best set found needs 1.8 mW above the power row. decide and settle_residue
+stay on the pending list with these attempts. What would take them is a
+front end whose taps are stiffer against the pair's gate charge (more
+divider current, which the followers and the power row can't give now) or a
+pair whose common source does not follow ain far below aref.
+
 The model
 =========
 

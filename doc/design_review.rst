@@ -285,3 +285,77 @@ notes give the history.
        since its benches still simulate them from their schematics.
      - ``signoff run signoff/core.toml`` (row ``core_dispersion``),
        ``function`` and ``dispersion``.
+
+
+A held reference
+----------------
+
+With the core drawn, decide still missed the 10 mV bit right after a full
+swing and the offset read 6.24 mV. A revision that held aref on about
+100 pF, split between sref and vss in the divider's ratio, with two
+reference follower units in place of four, was given with the specification
+for review by hand at tt. Each finding was then checked by simulation on the
+schematic comparator (settling and bias_kick at tt and ss_hot), and the
+revision was dropped. The rows below keep what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A held aref no longer follows sref, so the kick that the input
+       sources' Cgd puts on the shared vbpf line (about 2.3 mV at sin within
+       30 ps) stops being common to both paths, and the split hold hangs on
+       sref, which two follower units restore only in about 9 ns. bias_kick
+       at tt read -3.0 to -3.3 mV at 2.8 V with 100 pF, against -0.33 mV as
+       built.
+     - blocks kick_trip_shift
+     - The reference stays a replica of the input path on the shared line,
+       so line kicks stay common.
+     - ``bias_kick`` at 0.2, 1.5 and 2.8 V, row ``kick_trip_shift``
+       (project).
+   * - V2
+     - A held aref must absorb about 43 fC of overlap while its side is off
+       plus 26 fC of channel at turn-on. The 1 mV trip shift needs at least
+       142 pF, and 100 pF took the settling residue at ss_hot and 0.2 V only
+       from -16.1 to -11.3 mV (schematic).
+     - blocks the revision
+     - Dropped with V1. The kick is left to the tap's recovery and the
+       chain's speed (design notes, Recovery of the chain after the pair).
+     - ``settling`` at ss_hot and 0.2 V, row ``settle_residue`` (project).
+   * - V3
+     - Six input units against two reference units need a reference divider
+       of 3.0 times the input's resistance, not 2.5, or the followers run at
+       different densities and the trip point sits -21.5 mV off at 2.8 V.
+     - costs margin
+     - Any change of unit counts keeps the divider ratio equal to the unit
+       ratio with the strip heads counted. As built, five and four units
+       face strips of l = 25.2 and 31.8 um, 1.252 times the resistance with
+       the 59 ohm heads included.
+     - ``function`` prints each follower's current against its design
+       value, row ``branch_error`` (project); the mean of ``offset``.
+   * - V4
+     - The revision's offset budget counted the follower devices but not
+       their current sources, which add about 3.6 mV a unit before scaling
+       by gm_cs/gm_f; the total became 5.44 mV, and a 30-sample estimate then
+       reads above 6 mV about one time in five.
+     - costs margin
+     - Every offset budget lists the current sources, and the target is set
+       low enough for the 13 % spread of a 30-sample sigma (design notes,
+       Offset budget by block).
+     - ``offset`` at 0.2, 1.5 and 2.8 V, row ``offset_sigma``.
+   * - V5
+     - The settling bench reached each rail for only 2.5 to 5 ns, so a slow
+       disturbance that builds up over a long rest (a held node, a bias line)
+       was cancelled by the way back, while decide's 1.2 us rests see it.
+     - costs margin
+     - The settling bench also steps from a 1.2 us rest at each rail into a
+       high and a low bit, and prints the residue at every stage of the
+       chain.
+     - ``settling`` at every corner and threshold, row ``settle_residue``
+       (project).
