@@ -940,7 +940,7 @@ the same with the stage pair at half width    15.1 (-5.1)    13.7 (-5.0)   7.3 (
 tail 1.33 times, pair loads 0.75 R            9.2 (-2.2)     10.7 (-3.1)   10.9 (-4.6)    10.9 (-4.6)   +1.3 mW
 tail 1.2 times, loads 0.83 R, shifters half   10.5 (-3.3)    12.6 (-3.9)   11.3 (-4.2)    11.8 (-4.4)   +0.35 mW
 the same with the stage pair at half size     9.0 (-3.4)     10.2 (-4.0)   8.8 (-4.2)     9.1 (-4.4)    +0.35 mW
-tail 1.33, loads 0.75 R, shifters half, stage  6.1 (-2.4)     7.7 (-3.4)    8.8 (-4.6)     8.9 (-4.6)    +1.8 mW
+tail 1.33, loads 0.75 R, shifters, stage      6.1 (-2.4)     7.7 (-3.4)    8.8 (-4.6)     8.9 (-4.6)    +1.8 mW
 cascodes at half width                        8.8 (-1.7)     12.6 (-3.3)   13.5 (-5.3)    13.2 (-5.3)   0
 no cascodes                                   7.7 (+3.1)     -             20.5 (-9.1)    -             0
 no shifters, stage on pa, loads at 2 R        45.9 (-9.1)    -             28.5 (+0.5)    -             -0.9 mW
