@@ -966,6 +966,31 @@ The best point for the 0.2 V cases, cascodes at half width with 2.0 um,
 read 3.2 and 5.2 mV at ss_hot and ss_cold and 14.2 and 13.8 mV at tt and
 ff_cold at 2.8 V. No point held both families under 10 mV.
 
+A capacitor from the common source to ain, meant to make the common
+source's step reach both taps, went the same way: 30 fF (an ideal element in
+the study copy) read 2.7 and 6.5 mV at ss_hot and ss_cold at 0.2 V, and 11.2
+and 11.5 mV at tt and ff_cold at 2.8 V; 60 and 100 fF were worse everywhere
+but at ss_cold and 2.8 V.
+
+The reason every knob trades one family for the other shows in the sign of
+the error at the pair's input over the twelve cases as drawn (worst case at
+the latch's input, with the worst at the pair's input in parentheses, mV at
+the pin):
+
+=========  ============  ============  ============
+corner     0.2 V         1.5 V         2.8 V
+=========  ============  ============  ============
+tt         0.9 (+0.9)    6.4 (-2.2)    9.3 (-3.6)
+ss_hot     19.3 (-5.0)   7.4 (-1.6)    6.0 (+0.8)
+ss_cold    18.9 (-4.9)   8.3 (-2.0)    7.6 (+1.4)
+ff_cold    5.1 (+1.7)    5.7 (-2.0)    10.2 (-3.9)
+=========  ============  ============  ============
+
+At 0.2 V the slow corners err low and the fast one high, and at 2.8 V the
+reverse. The error changes sign with the corner at a fixed threshold, so a
+fixed correction (a capacitor, a size) that takes one case to zero pushes the
+case at the other end of the range or at the other corner further out.
+
 Equalizing the preamp while the master holds
 --------------------------------------------
 
