@@ -129,7 +129,7 @@ Longer runs outside CI are make targets whose results are kept in doc/runs/
 | function | 24 PRBS bits of 0 to 3.0 V with 0.5 ns edges against 1.5 V, strobed mid-bit at 400 MHz; decisions read 1 ns after each strobe and again just before the next one; power over whole cycles; the follower, latch and bias branch currents against their design values |
 | core_bias | the core's supply currents at balance (tail and bleeds on vddh, shifter sources and stage on vdd) against their design values |
 | decide | finds the trip point, then trip +- 10 mV bits after full-swing bits and after 1.2 us rests at each rail, at 0.2, 1.5 and 2.8 V |
-| settling | preamp output at the decide strobe instant after full-swing steps into 10 mV bits, referred to the pin |
+| settling | each stage of the chain (ain - aref, cascode sources, pa - pb, sa - sb, lp - ln) at the decide strobe instant after full-swing bits and after 1.2 us rests at each rail, each referred to the pin through its own gain; the row reads lp - ln |
 | offset | signed trip point at the pin minus the threshold, 30 mismatch samples at each threshold |
 | noise | .noise with the master in track, input-referred density integrated from 1 kHz to 2 GHz (an estimate: ngspice has no periodic noise analysis) |
 | leakage | power-down, pin held at 0 to 3.0 V in 0.5 V steps at 100 C, with the input attenuator's well junction |
