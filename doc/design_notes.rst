@@ -955,7 +955,11 @@ doubles the stage's offset share. A faster pa (more tail into lower loads) is
 what the 0.2 V cases need, while the 2.8 V cases need the later stages
 faster, and the two together cost 1.8 mW that the power row does not have.
 Narrower cascodes, no cascodes and a longer pair move the error at the
-pair's input from one case to the other. A longer pair keeps its area for
+pair's input from one case to the other. Without cascodes the pair's drains
+swing 0.9 V onto the taps through their Cgd. Cross-coupled capacitors of 15,
+30 and 45 fF (pb to ain, pa to aref, beside the neutralizing MIM) cancel that
+in small signal, but read 3.1, 13.1 and 23.5 mV at ss_hot and 0.2 V against
+18.4, 15.9 and 13.1 mV at tt and 2.8 V. A longer pair keeps its area for
 the offset but halves the gain. Without the shifters the stage's input pair
 hangs on pa behind twice the load resistance, and pa becomes the slowest
 node.
@@ -990,6 +994,32 @@ At 0.2 V the slow corners err low and the fast one high, and at 2.8 V the
 reverse. The error changes sign with the corner at a fixed threshold, so a
 fixed correction (a capacitor, a size) that takes one case to zero pushes the
 case at the other end of the range or at the other corner further out.
+
+The feed-forward element's corner is half of that sign change. An .ac run
+at 1.5 V (comparator in track, extracted core) gives ain/sin at 1 GHz of
+0.600 at tt, 0.646 at ss_hot, 0.637 at ss_cold and 0.562 at ff_cold: the MIM
+units grow by about 16 % at the slow corners' high capacitors and shrink by
+15 % at ff_cold's low ones, while the pair's gates below the tap follow the
+gate oxide, 4 % the other way, and the attenuator's poly coupling to its
+well follows the capacitor corner too. In a study copy the two MIM units
+were replaced by one 5 V PMOS used as an accumulation capacitor (gate on
+sin, source, drain and well on ain, with 12 fF of well to vss), whose
+capacitance follows the oxide as the pair's does. At w = 13 um, l = 3 um the
+spread at 1 GHz fell from 0.084 to 0.053 (0.604, 0.633, 0.625 and 0.580),
+but the residue kept the same split: 14.7 and 16.0 mV at ss_hot and ss_cold
+at 0.2 V, 5.7 and 7.2 mV at tt and ff_cold at 2.8 V. At w = 16 um the 2.8 V
+cases fell to 4.2 and 2.5 mV and the 0.2 V ones rose to 29.6 and 27.5 mV.
+With the common-source capacitor added (30 to 45 fF) the 0.2 V cases came
+down to 0.8 to 5.3 mV, and the case at ss_cold and 2.8 V went to 16.6 to
+18.1 mV.
+
+The closest sets over all twelve cases combine the common-source capacitor
+(30 fF) with the stage pair at half size and the feed-forward MIM units at
+4.7 um: every case between 2.0 and 9.2 mV (ff_cold, 2.8 V), against 0.9 to
+19.3 mV as drawn. With 4.58 um units the worst is 9.6 mV (ff_cold, 2.8 V) and
+with 4.85 um 9.6 mV (ss_cold, 2.8 V). The decide bench already fails at
+9.3 mV (tt, 2.8 V, as drawn), so none of these would hold decide, and each
+costs the stage's offset share and the pin-to-latch gain. None was drawn.
 
 Equalizing the preamp while the master holds
 --------------------------------------------
