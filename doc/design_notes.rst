@@ -669,15 +669,23 @@ Crossings of the ranges
 ``make crossings`` runs each block's shortest bench at ff at 100 C with
 1.71 and 4.75 V (ff_hot_low), at ss with low resistors and capacitors
 (ss_hot_rc_low) and at ff with high ones (ff_cold_rc_high), on the extracted
-core. On the final design (doc/runs/crossings.txt, commit 3c280f2, with the
-decide bench's 20 ps step inside the bits) function, the latch rows, the
-branch currents and the divider ratio hold at all three. decide misses 6 bits
-at every threshold at ff_hot_low and at ss_hot_rc_low, and 4 at 0.2 V at
-ff_cold_rc_high. At the two hot corners with low resistors the gain from the
-pin to the latch falls to 2.9 (6.8 at ss_cold), and the settling residue
-after the 0 V rail reaches 18.3 mV at 2.8 V. Power reads 30.97 mW at
-ff_cold_rc_high, where the power row, given at typical only, does not apply.
-The case stays on the pending list with the decide row.
+core. Its last run (doc/runs/crossings.txt, commit 4920c21, with the settling
+bench's stage split and rests) gives the same function, latch, branch-current
+and divider-ratio figures as the run of commit 3c280f2 on the same netlist:
+function, the latch rows, the branch currents and the divider ratio hold at
+all three. decide misses 6 bits at every threshold at ff_hot_low and at
+ss_hot_rc_low, and 4 at 0.2 V at ff_cold_rc_high. At the two corners with low
+resistors the gain from the pin to the latch falls to 2.7 to 3.1 (6.8 to 7.5
+at ff_cold_rc_high), because the loads follow the resistor corner while the
+currents follow the bench's 100 uA. The settling residue reaches 18.4 mV at
+ss_hot_rc_low and 2.8 V after the 0 V rail, with -6.0 mV already at the
+pair's input, and 10.2 to 10.6 mV at 1.5 V, where the spec corners read 5.8
+to 8.3 mV. Power reads 30.97 mW at ff_cold_rc_high, where the power row,
+given at typical only, does not apply. The cases stay on the pending list
+with the decide row. Currents set against the load resistors' own type would
+hold the gain and swing over the resistor corner. That change was not made,
+because the settling residue at those corners is already above a decide bit
+at the pair's input.
 
 The decide bench's step limit
 -----------------------------
