@@ -683,9 +683,10 @@ pair's input, and 10.2 to 10.6 mV at 1.5 V, where the spec corners read 5.8
 to 8.3 mV. Power reads 30.97 mW at ff_cold_rc_high, where the power row,
 given at typical only, does not apply. The cases stay on the pending list
 with the decide row. Currents set against the load resistors' own type would
-hold the gain and swing over the resistor corner. That change was not made,
-because the settling residue at those corners is already above a decide bit
-at the pair's input.
+hold the gain and swing over the resistor corner. That change was not made:
+the error at the pair's input there (-6.0 mV at 2.8 V) is already more than
+twice its 2.5 mV share of the residue, so the gain alone would not hold
+decide.
 
 The decide bench's step limit
 -----------------------------
