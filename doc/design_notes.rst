@@ -934,7 +934,9 @@ Chain and pair resized
 Each attempt below changes only the named devices of the extracted core
 (widths with their junctions, or strip lengths), and reads the worst
 settling residue at the latch's input over the short cases, with the worst
-at the pair's input in parentheses. The power column is the change against
+at the pair's input in parentheses. These runs used the settling deck before
+its rests and breakpoints (a 20 ps step limit), which reads 0.15 to 0.2 mV
+higher at ss_hot and 0.2 V than the deck now in benches/. The power column is the change against
 the 29.39 mW of the power row, from the currents changed.
 
 ============================================  =============  ============  =============  ============  ==========
@@ -957,20 +959,20 @@ pair at half width and twice the length       17.6 (-3.2)    17.1 (-3.9)   8.9 (
 ============================================  =============  ============  =============  ============  ==========
 
 The last resize but one combines the tail and load change with half-size
-shifters and the stage at twice the tail, half the load resistance and a
-half-width pair. A smaller stage pair takes capacitance off sa and helps every case, but it
-drops the pin-to-latch gain from 5.2 to 4.1 to 4.4 (3.5 at ff_cold) and
-doubles the stage's offset share. A faster pa (more tail into lower loads) is
-what the 0.2 V cases need, while the 2.8 V cases need the later stages
-faster, and the two together cost 1.8 mW that the power row does not have.
-Narrower cascodes, no cascodes and a longer pair move the error at the
-pair's input from one case to the other. Without cascodes the pair's drains
-swing 0.9 V onto the taps through their Cgd. Cross-coupled capacitors of 15,
-30 and 45 fF (pb to ain, pa to aref, beside the neutralizing MIM) cancel that
-in small signal, but read 3.1, 13.1 and 23.5 mV at ss_hot and 0.2 V against
-18.4, 15.9 and 13.1 mV at tt and 2.8 V. A longer pair keeps its area for
-the offset but halves the gain. Without the shifters the stage's input pair
-hangs on pa behind twice the load resistance, and pa becomes the slowest
+shifters and the stage at twice the tail, half the load resistance and a half-
+width pair. A smaller stage pair takes capacitance off sa and helps every
+case, but it drops the pin-to-latch gain from 5.2 to 4.1 to 4.4 (3.5 at
+ff_cold) and doubles the stage's offset share. A faster pa (more tail into
+lower loads) is what the 0.2 V cases need, while the 2.8 V cases need the
+later stages faster, and the two together cost 1.8 mW that the power row does
+not have. Narrower cascodes, no cascodes and a longer pair move the error at
+the pair's input from one case to the other. Without cascodes the pair's
+drains swing 0.9 V onto the taps through their Cgd. Cross-coupled capacitors
+of 15, 30 and 45 fF (pb to ain, pa to aref, beside the neutralizing MIM)
+cancel that in small signal, but read 3.1, 13.1 and 23.5 mV at ss_hot and 0.2
+V against 18.4, 15.9 and 13.1 mV at tt and 2.8 V. A longer pair keeps its area
+for the offset but halves the gain. Without the shifters the stage's input
+pair hangs on pa behind twice the load resistance, and pa becomes the slowest
 node.
 
 The cascodes and the neutralizing MIM were also swept together (cascodes
