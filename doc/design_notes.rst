@@ -1061,6 +1061,60 @@ front end whose taps are stiffer against the pair's gate charge (more
 divider current, which the followers and the power row can't give now) or a
 pair whose common source does not follow ain far below aref.
 
+
+Offset budget by block
+----------------------
+
+The offset at 2.8 V was split block by block on the drawn design: the 30
+fixed-seed samples of the offset bench (tt, extracted core, 6.24 mV sigma,
+mean +1.25 mV), rerun with only one group's mismatch on. The kit scales each
+device's mismatch by 1/sqrt(mult) and uses mult nowhere else, so every other
+instance got mult = 1e6 (as a parameter passed down through the follower and
+latch subcircuits, not m, which puts devices in parallel). With every device
+at 1e6 both samples tried gave the systematic -0.07 mV, and the operating
+point was unchanged. Each group's sigma over its 30 samples, mV at the pin:
+
+=========================================  ======  ==================
+group                                      sigma   share of variance
+=========================================  ======  ==================
+pair (16 fingers)                          3.92    42 %
+input attenuator strips                    2.40    16 %
+reference attenuator strips                1.95    10 %
+input follower current sources             1.41    5 %
+reference follower current sources         1.37    5 %
+reference follower devices                 1.36    5 %
+shifters                                   1.24    4 %
+master latch                               1.15    4 %
+input follower devices                     1.01    3 %
+pair loads                                 0.84    2 %
+1.8 V stage input pair                     0.83    2 %
+bleeds                                     0.68    1 %
+shifter current sources                    0.58    1 %
+stage loads, cascodes, slave latch         0.14 or less
+tail, stage tail, filter, MIMs, bias cell  none within the 29 uV bisection
+root sum of squares                        6.06
+all on                                     6.24
+=========================================  ======  ==================
+
+Sample by sample the groups' offsets add to the all-on offset within
+0.13 mV rms, and the 0.18 mV between the two sigmas is chance correlation
+between draws in 30 samples. The follower current sources, which no earlier
+budget counted, add 1.96 mV to the follower devices' 1.69 mV, so the
+followers come to 2.59 mV. The front end (pair, attenuators, followers and
+their sources) holds 86 % of the variance. Everything behind the pair
+together is 2.14 mV.
+
+To bring the root sum of squares to 5.2 mV (about 10 of its 36.7 mV^2 out)
+with sigma falling as 1/sqrt(area): the pair alone would need 2.7 times its
+area; the attenuators alone or the followers alone can't reach it (floors of
+5.21 and 5.48 mV); the attenuators, followers and sources together need 2.5
+times; the whole front end 1.44 times. Each of these meets a limit recorded
+above: the pair at 1.5 times its area raised the settling residue, the
+reference attenuator at four times slowed aref, and larger follower sources
+add capacitance at sin where the follower already runs short of current. So
+offset_sigma at 2.8 V trades directly against decide and follower_current at
+this power. The 0.2 V threshold was not split.
+
 The model
 =========
 
