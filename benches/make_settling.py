@@ -111,6 +111,10 @@ def main():
             twice = bits[k - 2][0] == before
             cases.append((case_label(before, twice, name), name, start + STROBE_NS))
 
+    # The step limit of 20 ps holds only in the bits that are read: the two settled bits and every case.
+    # The rail bits between them run at the rests' limit, which moved no case by more than 0.01 mV.
+    marked = [bits[7][1], bits[15][1]] + [at - STROBE_NS for _, _, at in cases]
+
     settled = []
     for stage in STAGES:
         settled += settled_reads(stage, high, low)
@@ -127,7 +131,7 @@ def main():
         pin=pin,
         stbp=wrap(stbp, 6),
         stbn=wrap(stbn, 6),
-        marks=wrap(step_marks(starts), 8),
+        marks=wrap(step_marks(marked), 8),
         saves=saves,
         stop=f"{stop:.4f}n",
         settled="\n".join(settled),

@@ -869,12 +869,15 @@ each referred to the pin through its own gain from the long runs of each
 level: ain - aref (the pair's input), the cascode sources dpa - dpb, the
 pair's loads pa - pb, the shifter outputs sa - sb and the master's input
 lp - ln, whose worst case is still the row settle_residue. It also steps
-from a 1.2 us rest at each rail into a high and a low bit. The rests run at a
-1 ns step limit and the bits at 20 ps through the decide bench's marker
-source. At ss_hot and 0.2 V the rests at 1 ns read within 0.01 mV of a run at
-200 ps, and the bits within 0.04 mV of a run at a 2 ps limit. The previous
-deck, at 20 ps without breakpoints, read lp - ln 0.15 mV high there. One run
-takes 89 s against 17 s before.
+from a 1.2 us rest at each rail into a high and a low bit. The bits that are
+read (each case and the two settled bits) run at a 20 ps step limit through
+the decide bench's marker source, and the rests and the rail bits between
+cases at 1 ns. At ss_hot and 0.2 V the rests at 1 ns read within 0.01 mV of
+a run at 200 ps, and the bits within 0.04 mV of a run at a 2 ps limit; the
+rail bits at 1 ns moved no case by more than 0.01 mV at ss_hot and 0.2 V and
+at tt and 2.8 V. The previous deck, at 20 ps without breakpoints, read
+lp - ln 0.15 mV high at ss_hot and 0.2 V. One run takes about 56 s against
+17 s before.
 
 Over the twelve corner and threshold cases the rest cases read within
 0.35 mV of the short ones (``signoff sim`` of the deck with 200 ps rests at
