@@ -899,6 +899,34 @@ tt, 2.8 V, high bit    -3.6 mV      -4.3       -5.2     -7.0     -9.3
 ss_hot, 0.2 V, high    -5.0 mV      -7.2       -11.5    -15.5    -19.1
 =====================  ===========  =========  =======  =======  =======
 
+The recovery budget gives each part of the chain its share of the 5 mV at
+the latch's input: 2.5 mV at the pair's input, 1.0 mV for the pair,
+cascodes and loads (pa - pb less the pair's input), 1.0 mV for the shifters
+and the 1.8 V stage (lp - ln less pa - pb) and 0.5 mV of margin. The worst
+case of each corner and threshold in the CI run of ed3d98d (settling,
+extracted core), split that way, mV at the pin:
+
+======== ==== ========= ========== ========== =========== ==========
+corner   vref case      pair input pair stage later stages latch input
+======== ==== ========= ========== ========== =========== ==========
+tt       0.2  rest0v_h   -0.34      -0.18       -0.43        -0.95
+tt       1.5  rest0v_h   -2.22      -1.20       -3.08        -6.50
+tt       2.8  rest0v_h   -3.57      -1.73       -4.03        -9.33
+ss_hot   0.2  3vx1_h     -5.02      -6.53       -7.58       -19.13
+ss_hot   1.5  3vx1_h     -1.64      -2.86       -2.79        -7.29
+ss_hot   2.8  0vx1_h      0.78       1.99        3.18         5.95
+ss_cold  0.2  3vx1_h     -4.90      -4.94       -8.94       -18.78
+ss_cold  1.5  3vx1_h     -1.99      -2.26       -4.04        -8.29
+ss_cold  2.8  0vx1_l      1.46       1.88        4.25         7.59
+ff_cold  0.2  3vx2_l      1.71       0.99        2.45         5.15
+ff_cold  1.5  rest0v_h   -1.94      -1.06       -2.79        -5.79
+ff_cold  2.8  rest0v_h   -3.94      -1.82       -4.54       -10.30
+======== ==== ========= ========== ========== =========== ==========
+
+Every part misses its share at the four failing cases, and at ss_hot and
+0.2 V the pair stage and the later stages each add more than the pair's
+input itself.
+
 The pair's input does not settle with one time constant. At ss_hot and 0.2 V
 ain undershoots as the ain-side devices turn on from off and take their gate
 charge from the tap: 32.5 mV below its final value 0.18 ns after the ramp,
