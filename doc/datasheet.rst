@@ -115,18 +115,25 @@ Known limits
 In the run below these rows are not met, and they stand in signoff/pending
 with their reasons:
 
-- decide: 20 wrong decisions in four of the twelve corner and threshold
-  cases, each a high bit read low. At 2.8 V at tt and ff_cold it is the bit
-  after the 0 V rail (6 each). On that rise the pair's common source climbs
-  about 1.5 V while the aref-side devices are off and kicks aref up by about
-  100 mV (tt), and aref and the preamp are still recovering at the strobe.
-  At 0.2 V at ss_hot and ss_cold it is the bit after the 3.0 V rail (4
-  each), where the neutralizing MIM's charge reaches aref after the pair's
-  kick. The other eight cases are right. The settling behind these errors reaches 19.3 mV at
-  the pin at the decide strobe (row settle_residue).
-- offset_sigma: 6.24 mV at 2.8 V against 6 mV (met at 0.2 and 1.5 V).
-- settle_residue, the project's own row behind decide: up to 19.3 mV at the
-  pin (ss_hot, 0.2 V) against 5 mV.
+- decide: 20 wrong decisions in four of the twelve corner and threshold cases,
+  each a high bit read low. At 2.8 V at tt and ff_cold it is the bit after the
+  0 V rail (6 each). On that rise the pair's common source climbs about 1.5 V
+  while the aref-side devices are off and kicks aref up by about 100 mV (tt),
+  and aref and the preamp are still recovering at the strobe. At 0.2 V at
+  ss_hot and ss_cold it is the bit after the 3.0 V rail (4 each), where the
+  neutralizing MIM's charge reaches aref after the pair's kick. The other
+  eight cases are right. The settling behind these errors reaches 19.1 mV at
+  the pin at the decide strobe (row settle_residue). A quarter to two fifths
+  of it is already at the pair's input (5.0 mV at ss_hot and 0.2 V, 3.6 mV at
+  tt and 2.8 V), and the four stages after the pair, each of 90 to 115 ps,
+  multiply it 2.6 to 3.9 times.
+- offset_sigma: 6.24 mV at 2.8 V against 6 mV (met at 0.2 and 1.5 V). In a
+  block-by-block study at 2.8 V (design notes, Offset budget by block) the
+  pair holds 42 % of the variance, the attenuators 26 % and the followers
+  with their current sources 18 %.
+- settle_residue, the project's own row behind decide: up to 19.1 mV at the
+  pin (ss_hot, 0.2 V) against 5 mV. Small bits after 1.2 us rests at the
+  rails read within 0.35 mV of those after single rail bits.
 - follower_current, a project row: the input follower's current falls to
   0.052 mA on the fastest 3 V rise at ff_cold, against 0.2 mA.
 - core_ramp_spread, a project row: 40.9 ps at tt against 40 ps.
