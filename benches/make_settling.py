@@ -112,7 +112,7 @@ def main():
             cases.append((case_label(before, twice, name), name, start + STROBE_NS))
 
     # The step limit of 20 ps holds only in the bits that are read: the two settled bits and every case.
-    # The rail bits between them run at the rests' limit, which moved no case by more than 0.01 mV.
+    # The rail bits between them run at the rests' limit, which moved no case by more than 0.02 mV.
     marked = [bits[7][1], bits[15][1]] + [at - STROBE_NS for _, _, at in cases]
 
     settled = []

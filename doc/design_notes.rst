@@ -874,8 +874,8 @@ read (each case and the two settled bits) run at a 20 ps step limit through
 the decide bench's marker source, and the rests and the rail bits between
 cases at 1 ns. At ss_hot and 0.2 V the rests at 1 ns read within 0.01 mV of
 a run at 200 ps, and the bits within 0.04 mV of a run at a 2 ps limit; the
-rail bits at 1 ns moved no case by more than 0.01 mV at ss_hot and 0.2 V and
-at tt and 2.8 V. The previous deck, at 20 ps without breakpoints, read
+rail bits at 1 ns moved no case by more than 0.02 mV (ss_hot and ss_cold at
+0.2 V, tt, ss_cold and ff_cold at 2.8 V, ff_cold at 0.2 V). The previous deck, at 20 ps without breakpoints, read
 lp - ln 0.15 mV high at ss_hot and 0.2 V. One run takes about 56 s against
 17 s before.
 
