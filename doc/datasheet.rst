@@ -145,8 +145,8 @@ reads 52.4 to 64.3 ps against 80 ps with every cell of its bench extracted.
 Performance
 -----------
 
-The figures come from the CI run of commit 7830846 (``bash .ci/run`` on a
-clean clone, 25 min 10 s on 8 cores), which ran ``signoff run
+The figures come from the CI run of commit b94a396 (``bash .ci/run`` on a
+clean clone, 38 min 23 s on 8 cores), which ran ``signoff run
 signoff/strobe.toml -j 7`` and ``signoff run signoff/core.toml -j 2``. On
 the extracted core the dispersion is 66.7 to 74.2 ps over the four corners
 (73.5 ps at tt), the drawn cells alone give 52.4 to 64.3 ps, and the model
@@ -173,9 +173,12 @@ made on each.
 Curves
 ------
 
-The plots are made by ``doc/make_plots.py`` from the same run's results
-(each corner's dispersion_edges.csv, the model bench's printed delays and
-the noise bench's density file) and from the GDS that ``make layout`` builds.
+The plots were made by ``doc/make_plots.py`` from the results of the CI run
+of commit 7830846 (each corner's dispersion_edges.csv, the model bench's
+printed delays and the noise bench's density file) and from the GDS that
+``make layout`` builds. The netlists have not changed since, and the run
+above gives the same figure for every row but settle_residue, whose bench
+gained its stage split and rests.
 
 .. figure:: plots/delay_tt.png
 

@@ -657,6 +657,19 @@ geometry and labels) and the documents were brought up to date, ``bash
 the same verdicts, and every figure in both configurations' spec/values.csv
 equal to the run of 7830846.
 
+With the settling bench's stage split and rests, ``bash .ci/run`` on a
+clean clone of commit b94a396 with an empty HOME took 38 min 23 s on 8
+cores, with exit 0: 98 tests passed, the core configuration ended SIGNOFF
+PASS after 1292 s of spec checks and the comparator SIGNOFF OPEN after
+2200 s. That is over the 30 minute aim. The settling bench costs about 17
+job-minutes of the comparator's 253 (12 runs of about 90 s, against about
+20 s before), and the rest is this machine: the core's spec checks, whose
+netlist and bench are unchanged, took 1292 s against 952 s in the run of
+7830846, and ``make dispersion`` took 3 min 28 s against 2 min 58 s. Every
+figure of both configurations equals the run of 7830846 but settle_residue.
+A first run of commit ed3d98d, whose settling deck held the 20 ps limit in
+every bit, took 36 min 7 s.
+
 ``make dispersion`` (tt, DISPERSION_JOBS from nproc, so 8 ngspice runs at a
 time) took 2 min 58 s on the final design and printed its edge table. Until
 then the target stopped before the table whenever signoff sim exited 1 on a
@@ -903,7 +916,7 @@ The recovery budget gives each part of the chain its share of the 5 mV at
 the latch's input: 2.5 mV at the pair's input, 1.0 mV for the pair,
 cascodes and loads (pa - pb less the pair's input), 1.0 mV for the shifters
 and the 1.8 V stage (lp - ln less pa - pb) and 0.5 mV of margin. The worst
-case of each corner and threshold in the CI run of ed3d98d (settling,
+case of each corner and threshold in the CI run of b94a396 (settling,
 extracted core), split that way, mV at the pin:
 
 ======== ==== ========= ========== ========== =========== ==========
@@ -911,12 +924,12 @@ corner   vref case      pair input pair stage later stages latch input
 ======== ==== ========= ========== ========== =========== ==========
 tt       0.2  rest0v_h   -0.34      -0.18       -0.43        -0.95
 tt       1.5  rest0v_h   -2.22      -1.20       -3.08        -6.50
-tt       2.8  rest0v_h   -3.57      -1.73       -4.03        -9.33
+tt       2.8  rest0v_h   -3.57      -1.73       -4.04        -9.33
 ss_hot   0.2  3vx1_h     -5.02      -6.53       -7.58       -19.13
-ss_hot   1.5  3vx1_h     -1.64      -2.86       -2.79        -7.29
+ss_hot   1.5  3vx1_h     -1.65      -2.86       -2.79        -7.30
 ss_hot   2.8  0vx1_h      0.78       1.99        3.18         5.95
-ss_cold  0.2  3vx1_h     -4.90      -4.94       -8.94       -18.78
-ss_cold  1.5  3vx1_h     -1.99      -2.26       -4.04        -8.29
+ss_cold  0.2  3vx1_h     -4.90      -4.93       -8.93       -18.77
+ss_cold  1.5  3vx1_h     -1.99      -2.27       -4.05        -8.30
 ss_cold  2.8  0vx1_l      1.46       1.88        4.25         7.59
 ff_cold  0.2  3vx2_l      1.71       0.99        2.45         5.15
 ff_cold  1.5  rest0v_h   -1.94      -1.06       -2.79        -5.79

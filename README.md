@@ -57,7 +57,7 @@ followers, latches and bias from their schematics, whose wiring and wells the
 comparator's netlist carries, and the model's figures come from
 strobe/model.py with its block runs on that netlist. core_dispersion runs the
 extractions of all four drawn cells. They come from the CI run of commit
-7830846 (`bash .ci/run` on a clean clone, 25 min 10 s on 8 cores), at the
+b94a396 (`bash .ci/run` on a clean clone, 38 min 23 s on 8 cores), at the
 corners of the specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C;
 ss_cold 1.71/4.75 V 0 C; ff_cold 1.89/5.25 V 0 C). Rows marked pending are on
 signoff/pending with their reasons, and the design notes record the attempts.
@@ -85,7 +85,7 @@ doc/datasheet.rst gives every row at every corner.
 | core_branch_error (own row) | 10 % | 2.66 % | ss_cold | met |
 | kick_trip_shift (own row) | +-1 mV | -0.55 mV | ss_hot, 2.8 V | met |
 | core_ramp_spread (own row) | 40 ps | 40.9 ps (29.0 to 40.9) | tt | missed, pending |
-| settle_residue (own row) | 5 mV | 19.3 mV (0.9 to 19.3) | ss_hot, 0.2 V | missed, pending |
+| settle_residue (own row) | 5 mV | 19.1 mV (0.95 to 19.1) | ss_hot, 0.2 V | missed, pending |
 | follower_current (own row) | 0.2 mA | 0.052 mA (0.052 to 0.190) | ff_cold | missed, pending |
 
 The drawn core is 94.9 um by 310.5 um. It and the follower, latch and bias
