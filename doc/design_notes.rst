@@ -668,7 +668,11 @@ netlist and bench are unchanged, took 1292 s against 952 s in the run of
 7830846, and ``make dispersion`` took 3 min 28 s against 2 min 58 s. Every
 figure of both configurations equals the run of 7830846 but settle_residue.
 A first run of commit ed3d98d, whose settling deck held the 20 ps limit in
-every bit, took 36 min 7 s.
+every bit, took 36 min 7 s. A last run on a clean clone of commit 3bd67e6,
+which changes only documents and the pending reasons after b94a396, took
+33 min 43 s with exit 0, the same verdicts and every figure of both
+configurations equal, so the time alone spreads by several minutes between
+runs on this machine.
 
 ``make dispersion`` (tt, DISPERSION_JOBS from nproc, so 8 ngspice runs at a
 time) took 2 min 58 s on the final design and printed its edge table. Until
