@@ -125,8 +125,8 @@ with their reasons:
   eight cases are right. The settling behind these errors reaches 19.1 mV at
   the pin at the decide strobe (row settle_residue). A quarter to two fifths
   of it is already at the pair's input (5.0 mV at ss_hot and 0.2 V, 3.6 mV at
-  tt and 2.8 V), and the four stages after the pair, each of 90 to 115 ps,
-  multiply it 2.6 to 3.9 times.
+  tt and 2.8 V), and the four stages after the pair, each of 84 to 116 ps (an
+  .ac study at tt and ss_hot), multiply it 2.6 to 3.9 times.
 - offset_sigma: 6.24 mV at 2.8 V against 6 mV (met at 0.2 and 1.5 V). In a
   block-by-block study at 2.8 V (design notes, Offset budget by block) the
   pair holds 42 % of the variance, the attenuators 26 % and the followers

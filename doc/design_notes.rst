@@ -896,9 +896,9 @@ rail bits at 1 ns moved no case by more than 0.02 mV (ss_hot and ss_cold at
 lp - ln 0.15 mV high at ss_hot and 0.2 V. One run takes about 56 s against
 17 s before.
 
-Over the twelve corner and threshold cases the rest cases read within
-0.35 mV of the short ones (``signoff sim`` of the deck with 200 ps rests at
-every corner and threshold, extracted core), so nothing in the design as
+Over the twelve corner and threshold cases the worst rest case reads within
+0.34 mV of the worst short one, and never more than 0.06 mV above it (CI run
+of b94a396, extracted core), so nothing in the design as
 drawn builds up over a long rest by enough to matter. The rests are there for
 a change that would, as a held reference did.
 
