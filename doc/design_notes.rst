@@ -947,13 +947,13 @@ input itself.
 The pair's input does not settle with one time constant. At ss_hot and 0.2 V
 ain undershoots as the ain-side devices turn on from off and take their gate
 charge from the tap: 32.5 mV below its final value 0.18 ns after the ramp,
-14.5 mV at 0.38 ns and 1.8 mV at the strobe, decaying with 0.4 to 0.55 ns
-near the end. aref is pulled 44 mV down by the common source within the ramp
-and then pushed up to 8.1 mV above its final value 0.58 ns after the ramp by
-the neutralizing MIM, as pa rises 0.45 V. sin itself is within 0.2 mV of its
-final value 0.38 ns after the ramp. So the pair's input carries a tail of a
-few hundred picoseconds, and each stage after it answers that tail with its
-own lag.
+14.5 mV at 0.38 ns and 1.8 mV at the strobe, decaying with 0.4 to 0.55 ns near
+the end. aref is 40 mV low at the end of the ramp and 44 mV low 75 ps later,
+and is then pushed up to 8.1 mV above its final value 0.58 ns after the ramp
+as pa rises about 0.6 V and the neutralizing MIM couples that onto it. sin
+itself is within 0.2 mV of its final value 0.38 ns after the ramp. So the
+pair's input carries a tail of a few hundred picoseconds, and each stage after
+it answers that tail with its own lag.
 
 An .ac run of the comparator in track at the trip level (extracted core)
 gives each stage's group delay at 10 MHz, the ratio of its differential
