@@ -923,22 +923,22 @@ and the 1.8 V stage (lp - ln less pa - pb) and 0.5 mV of margin. The worst
 case of each corner and threshold in the CI run of b94a396 (settling,
 extracted core), split that way, mV at the pin:
 
-======== ==== ========= ========== ========== =========== ==========
-corner   vref case      pair input pair stage later stages latch input
-======== ==== ========= ========== ========== =========== ==========
-tt       0.2  rest0v_h   -0.34      -0.18       -0.43        -0.95
-tt       1.5  rest0v_h   -2.22      -1.20       -3.08        -6.50
-tt       2.8  rest0v_h   -3.57      -1.73       -4.04        -9.33
-ss_hot   0.2  3vx1_h     -5.02      -6.53       -7.58       -19.13
-ss_hot   1.5  3vx1_h     -1.65      -2.86       -2.79        -7.30
-ss_hot   2.8  0vx1_h      0.78       1.99        3.18         5.95
-ss_cold  0.2  3vx1_h     -4.90      -4.93       -8.93       -18.77
-ss_cold  1.5  3vx1_h     -1.99      -2.27       -4.05        -8.30
-ss_cold  2.8  0vx1_l      1.46       1.88        4.25         7.59
-ff_cold  0.2  3vx2_l      1.71       0.99        2.45         5.15
-ff_cold  1.5  rest0v_h   -1.94      -1.06       -2.79        -5.79
-ff_cold  2.8  rest0v_h   -3.94      -1.82       -4.54       -10.30
-======== ==== ========= ========== ========== =========== ==========
+=======  ====  ========  ==========  ==========  ============  ===========
+corner   vref  case      pair input  pair stage  later stages  latch input
+=======  ====  ========  ==========  ==========  ============  ===========
+tt       0.2   rest0v_h  -0.34       -0.18       -0.43         -0.95
+tt       1.5   rest0v_h  -2.22       -1.20       -3.08         -6.50
+tt       2.8   rest0v_h  -3.57       -1.73       -4.04         -9.33
+ss_hot   0.2   3vx1_h    -5.02       -6.53       -7.58         -19.13
+ss_hot   1.5   3vx1_h    -1.65       -2.86       -2.79         -7.30
+ss_hot   2.8   0vx1_h    0.78        1.99        3.18          5.95
+ss_cold  0.2   3vx1_h    -4.90       -4.93       -8.93         -18.77
+ss_cold  1.5   3vx1_h    -1.99       -2.27       -4.05         -8.30
+ss_cold  2.8   0vx1_l    1.46        1.88        4.25          7.59
+ff_cold  0.2   3vx2_l    1.71        0.99        2.45          5.15
+ff_cold  1.5   rest0v_h  -1.94       -1.06       -2.79         -5.79
+ff_cold  2.8   rest0v_h  -3.94       -1.82       -4.54         -10.30
+=======  ====  ========  ==========  ==========  ============  ===========
 
 Every part misses its share at the four failing cases, and at ss_hot and
 0.2 V the pair stage and the later stages each add more than the pair's
@@ -1122,27 +1122,27 @@ latch subcircuits, not m, which puts devices in parallel). With every device
 at 1e6 both samples tried gave the systematic -0.07 mV, and the operating
 point was unchanged. Each group's sigma over its 30 samples, mV at the pin:
 
-=========================================  ======  ==================
-group                                      sigma   share of variance
-=========================================  ======  ==================
-pair (16 fingers)                          3.92    42 %
-input attenuator strips                    2.40    16 %
-reference attenuator strips                1.95    10 %
-input follower current sources             1.41    5 %
-reference follower current sources         1.37    5 %
-reference follower devices                 1.36    5 %
-shifters                                   1.24    4 %
-master latch                               1.15    4 %
-input follower devices                     1.01    3 %
-pair loads                                 0.84    2 %
-1.8 V stage input pair                     0.83    2 %
-bleeds                                     0.68    1 %
-shifter current sources                    0.58    1 %
+=========================================  ============  ==============================
+group                                      sigma         share of variance
+=========================================  ============  ==============================
+pair (16 fingers)                          3.92          42 %
+input attenuator strips                    2.40          16 %
+reference attenuator strips                1.95          10 %
+input follower current sources             1.41          5 %
+reference follower current sources         1.37          5 %
+reference follower devices                 1.36          5 %
+shifters                                   1.24          4 %
+master latch                               1.15          4 %
+input follower devices                     1.01          3 %
+pair loads                                 0.84          2 %
+1.8 V stage input pair                     0.83          2 %
+bleeds                                     0.68          1 %
+shifter current sources                    0.58          1 %
 stage loads, cascodes, slave latch         0.14 or less
-tail, stage tail, filter, MIMs, bias cell  none within the 29 uV bisection
+tail, stage tail, filter, MIMs, bias cell  none          under the 29 uV bisection step
 root sum of squares                        6.06
 all on                                     6.24
-=========================================  ======  ==================
+=========================================  ============  ==============================
 
 Sample by sample the groups' offsets add to the all-on offset within
 0.13 mV rms, and the 0.18 mV between the two sigmas is chance correlation
