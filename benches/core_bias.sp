@@ -29,6 +29,8 @@ XFREF1 vrefi sref vbpf vddh 0 strobe_follower
 XFREF2 vrefi sref vbpf vddh 0 strobe_follower
 XFREF3 vrefi sref vbpf vddh 0 strobe_follower
 XFREF4 vrefi sref vbpf vddh 0 strobe_follower
+XCSREF1 sref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSREF2 sref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * core supplies through ammeters
 Vcoreh vddh vddh_core 0
@@ -54,9 +56,9 @@ let core_vddh_ua = 1e6 * ih
 let core_vdd_ua = 1e6 * id
 
 * vddh: four tail units of 200 uA and two 50 uA bleeds; vdd: two 250 uA shifter sources and the
-* 750 uA stage tail, which draws through the stage loads
+* 500 uA stage tail, which draws through the stage loads
 echo "branch core_vddh $&core_vddh_ua 900"
-echo "branch core_vdd $&core_vdd_ua 1250"
+echo "branch core_vdd $&core_vdd_ua 1000"
 .endc
 
 .end

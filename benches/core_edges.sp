@@ -28,6 +28,8 @@ XFREF1 vrefi sref vbpf vddh 0 strobe_follower
 XFREF2 vrefi sref vbpf vddh 0 strobe_follower
 XFREF3 vrefi sref vbpf vddh 0 strobe_follower
 XFREF4 vrefi sref vbpf vddh 0 strobe_follower
+XCSREF1 sref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSREF2 sref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 XCORE sin sref lp ln vbpt vbps vbn vddh vdd 0 vin sref strobe_core
 

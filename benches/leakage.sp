@@ -25,9 +25,9 @@ RSTBN stbns stbn 50
 XDUT vin vref stbp stbn qp qn pd ibias vddh vdd 0 strobe_comparator
 
 * The input attenuator's n-well hangs on the pin. Extraction gives its capacitance but no junction, so
-* its reverse leakage is added here at the drawn size (2749 um2, 254 um of edge) with the kit's
+* its reverse leakage is added here at the drawn size (2358 um2, 214 um of edge) with the kit's
 * deep n-well junction, the nearest model the kit has to an n-well on the substrate.
-XDWELL 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=2749 perim=254
+XDWELL 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=2358 perim=214
 CQP qp 0 20f
 CQN qn 0 20f
 

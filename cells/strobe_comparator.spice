@@ -23,10 +23,12 @@ XCVREF2 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVREF3 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVREF4 vrefi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* No capacitor holds sref. The pair's gate charge reaches sref through the reference attenuator on
-* every large edge, and with 3.6 pF on sref the follower took over a nanosecond to shed it, which left
-* 1.2 to 1.4 mV at aref at the decide strobe at 2.8 V (design notes, Attenuator strips at 0.7 of the
-* resistance).
+* reference follower load, 3.6 pF
+* With the reference attenuator's well on sref its poly no longer shunts the follower's noise at the
+* tap, which raised the noise at ss_hot by about 7 uV. Two units took it back to 0.790 mV, before the
+* preamp's neutralizing MIM and the drawn cells' wiring, with which it reads 0.795 mV.
+XCSREF1 sref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSREF2 sref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * The reference attenuator's well hangs on sref, not on vrefi. On vrefi its poly and junction put
 * part of every common kick on sref onto the filter, and they slow aref's recovery from the pair's

@@ -33,17 +33,16 @@ XMBB dpb vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=11
 XMCA pa vss dpa vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
 XMCB pb vss dpb vddh sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=19.5 as=26.0 pd=76 ps=100
 
-* kick neutralization, one 2.6 x 2.6 um MIM (about 14 fF), top plate on inn: on a rising inp, cs
+* kick neutralization, one 2.83 x 2.83 um MIM (about 16 fF), top plate on inn: on a rising inp, cs
 * pushes charge onto inn through the B devices' gate-source capacitance, and inn would shed it through
 * the reference attenuator with a 350 ps tail that fast edges cut short. pa falls on the same edge and
-* takes most of that charge back. 3.94 um overcorrects and raises the settling residue at ss_hot. With the
-* faster attenuators 2.6 um holds the 0.2 V cases at the slow corners best.
+* takes most of that charge back. 3.94 um overcorrects and raises the settling residue at ss_hot.
 * After a fall from the top rail pa swings 0.5 V as the A side turns on from off (0.16 V after a rise
 * from 0 V), and its charge reaches aref about 300 ps after the kick: decide then misses the high bit
 * after the 3.0 V rail at 0.2 V at ss_hot and ss_cold. On the rise from 0 V pa swings too little to take
 * the kick through the aref side's overlap, and decide misses the high bit after it at 2.8 V at tt and
 * ff_cold (design notes, Decide after the 3.0 V rail at 0.2 V).
-XCN inn pa sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCN inn pa sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 
 * loads to vss, 1.1 kohm: two 2.2 kohm strips each, 0.5 V drop at balance
 * 0.5 V is as high as pa may sit: the shifter's Vsg of 0.85 V and its source's 0.3 V must fit under
@@ -61,18 +60,15 @@ XMSB vss pb sb sb sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=18.9 pd=7
 XMIA sa vbps vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=37.7 pd=140 ps=152
 XMIB sb vbps vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=37.7 pd=140 ps=152
 
-* 1.8 V stage, 0.375 mA a side into 533 ohm: output common mode vdd - 0.2 V, gain about 2.5
-* 1.5 times the first current into 1/1.5 the load: the stage answers sooner, and its own noise and the
-* shifters' count for less against the input, for 0.45 mW (design notes, Attenuator strips at 0.7 of
-* the resistance)
+* 1.8 V stage, 0.25 mA a side into 800 ohm: output common mode vdd - 0.2 V, gain about 3
 * W*L = 18 um^2 a device, 0.8 mV of Vt mismatch
 XMNA outp sa cn vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=12 ad=17.4 as=18.9 pd=70 ps=76
 XMNB outn sb cn vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=12 ad=17.4 as=18.9 pd=70 ps=76
-* stage tail, 30 units of the w=4 l=2 vbn diode (750 uA)
-XMNT cn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=30 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRDA1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.67
-XRDA2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.67
-XRDB1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.67
-XRDB2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.67
+* stage tail, 20 units of the w=4 l=2 vbn diode (500 uA)
+XMNT cn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=20 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XRDA1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=13.0
+XRDA2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=13.0
+XRDB1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=13.0
+XRDB2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=13.0
 
 .ends strobe_preamp

@@ -2,14 +2,13 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/strobe_core.tcl
 
 # sizes, as in the schematic (generator w is one finger's width)
-set div_w 1.41
-set div_input_l 21.7
-set div_ref_l 27.39
-set div_copies 5
-set mim_w 3.97
-set mim_l 3.97
-set mim_neutral_w 2.6
-set mim_neutral_l 2.6
+set div_w 5.73
+set div_input_l 25.2
+set div_ref_l 31.8
+set mim_w 4.58
+set mim_l 4.58
+set mim_neutral_w 2.83
+set mim_neutral_l 2.83
 set pair_w 32.5
 set pair_l 0.5
 set pair_nf 2
@@ -34,9 +33,9 @@ set stage_l 0.3
 set stage_nf 12
 set ntail_w 4
 set ntail_l 2
-set ntail_count 30
+set ntail_count 20
 set oload_w 2.85
-set oload_l 8.67
+set oload_l 13.0
 
 # first metal kept over each source and drain strip, centred; the rest is local interconnect
 set sd_metal 3.5
@@ -390,19 +389,14 @@ set channel_x 0.0
 set x_right [expr {-$channel_gap}]
 set y_top 0.0
 
-# attenuator strips B3 B2 T1 T2 B1 and their mirror, repeated div_copies times with dummies at the
-# ends, so every unit's strips share one centroid. Each strip is {north south}; the tap end faces
-# the pair. The dummies sit on the divider's well, so their poly adds no load to the follower's output.
+# attenuator strips B3 B2 T1 T2 B1, mirrored about the centre with dummies at the ends, so the
+# tap strips sit in the middle. Each strip is {north south}; the tap end faces the pair.
+# The dummies sit on the divider's well, so their poly adds no load to the follower's output.
 proc divider_strips {prefix top tap tap_side well} {
-    global div_copies
     set units [list [list vss ${prefix}n3] [list ${prefix}n2 ${prefix}n3] [list ${prefix}n1 $top] \
         [list ${prefix}n1 $tap] [list ${prefix}n2 $tap]]
     if {$tap_side eq "north"} {set units [lmap unit $units {lreverse $unit}]}
-    set strips [list [list $well $well]]
-    for {set copy 0} {$copy < $div_copies} {incr copy} {
-        set strips [concat $strips $units [lreverse $units]]
-    }
-    return [concat $strips [list [list $well $well]]]
+    return [concat [list [list $well $well]] $units [lreverse $units] [list [list $well $well]]]
 }
 lappend local_nets ain aref di_n1 di_n2 di_n3 dr_n1 dr_n2 dr_n3
 
@@ -487,7 +481,7 @@ set mim_rows $turned
 
 # input attenuator, tap to the south
 set strips [divider_strips di_ sin ain south win]
-set y_top [res_array sky130_fd_pr__res_high_po_1p41 $div_w $div_input_l $strips win 1 $x_right $y_top {}]
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_input_l $strips win 1 $x_right $y_top {}]
 set sin_track $track_at(sin)
 set y_top [expr {$y_top - $block_gap}]
 set band_top $y_top
@@ -663,7 +657,7 @@ set y_top [expr {min($y_top, $mim_bottom) - $block_gap}]
 
 # reference attenuator, 1.25 times the input's length, tap to the north
 set strips [divider_strips dr_ sref aref north wref]
-set y_top [res_array sky130_fd_pr__res_high_po_1p41 $div_w $div_ref_l $strips wref 1 $x_right $y_top {}]
+set y_top [res_array sky130_fd_pr__res_high_po_5p73 $div_w $div_ref_l $strips wref 1 $x_right $y_top {}]
 set y_top [expr {$y_top - $block_gap}]
 
 # ain and aref risers from their tap tracks to the gate lines, a vss riser between them
