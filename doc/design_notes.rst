@@ -1110,6 +1110,118 @@ divider current, which the followers and the power row can't give now) or a
 pair whose common source does not follow ain far below aref.
 
 
+Attenuator strips at 0.7 of the resistance
+------------------------------------------
+
+This step was drawn, run in CI and reverted, so the design is still the one
+described above. The split of the 0.2 V cases showed the tap's own
+recovery, not the chain, as the first thing to move: the 1.8 V stage at 1.5 times its current into 1/1.5 of its
+load changed the worst case at ss_hot and 0.2 V from 19.3 to 19.2 mV alone,
+while a tap of lower resistance took it under 5 mV. A lower resistance to
+ground has three costs. The divider takes more of the input follower's
+current at the top of the range, shorter strips carry more mismatch, and
+less poly on the pin-driven well lowers the attenuator's gain above 1 GHz,
+where more than half of the input-referred noise lies (the noise bench's
+spectrum at ss_hot).
+
+The study runs were made as in the sections above, on copies of the drawn
+core's netlist with the old settling deck (20 ps step limit). The noise is
+the noise bench at ss_hot, the offset the offset bench at tt and 2.8 V over
+its 30 seeds. The offset column compares draws only within one netlist
+shape: removing the sref capacitors alone moved the sigma from 6.24 to
+6.17 mV, because every instance draws its mismatch in turn.
+
+==========================================================  ============  =========  ============
+attenuators and chain                                       worst case    noise      offset
+==========================================================  ============  =========  ============
+as drawn before this step                                   19.3 mV       0.795 mV   6.24 mV
+returned to vdd, 0.6 R, chain faster                        2.5           0.772      5.98 (6.17)
+two strips a unit, 0.75 R, stage 1.5 times, no sref MIM     7.1           0.805      -
+two strips, 0.8 R, stage 1.5 times, no sref MIM             9.3           0.794      -
+two strips, 0.75 R, stage 1.5 times, stage pair 0.75 wide   8.5           0.791      6.96 (6.17)
+three w=5.73 strips a unit, 0.67 R, feed-forward 0.7        15.2          0.724      -
+five w=2.85 strips a unit, 0.65 R, feed-forward 0.8         8.3           0.791      -
+five w=2.85 strips a unit, 0.7 R, feed-forward 0.75, n 2.6  6.6           0.780      -
+ten w=1.41 strips a unit, 0.7 R, feed-forward 0.75, n 2.6   6.8           0.783      -
+three reference follower units, reference divider 5/3 R     23 to 28      -          -
+==========================================================  ============  =========  ============
+
+Every row but the first two has the 1.8 V stage at 1.5 times its current
+and no capacitor on sref; the feed-forward MIM is given as a factor on its
+area, and n is the neutralizing MIM's side in um. With more poly than the
+first divider (three wide strips a unit) the strips' capacitance to the
+bootstrapped well over-compensates the slow corners, where the capacitors
+run high, and the 0.2 V cases grow however small the MIM gets. With less
+(two strips at 0.75 R) the noise rises over the row. Strips of a narrower
+kit width keep the area at the lower resistance: ten strips of w = 1.41 a
+unit at l = 21.7 um carry 1.06 times the first divider's poly area at 0.7
+times its resistance, and an even count keeps the units' strips mirrored
+about the array's centre. The revision returned to vdd was dropped on its review (Design review,
+Attenuators returned to vdd). The 3.6 pF on sref held the reference follower
+after each kick through the reference attenuator, which left 1.2 to 1.4 mV
+on aref at the strobe in the 2.8 V cases, and without it the pair's input
+error at 2.8 V fell from about -1.8 to -0.2 mV (returned to vdd, tt and
+ss_hot). The stage at 1.5 times its current costs 0.45 mW and takes
+0.03 mV off the noise.
+
+The design was drawn at the last row but one: ten w = 1.41 strips a unit
+(input l = 21.7 um, reference l = 27.39 um, 1.248 times the resistance with
+the heads), the feed-forward units at 3.97 um, the neutralizing MIM at
+2.6 um, the stage tail at 30 units with loads of l = 8.67 um, and no
+capacitor on sref (commit 71d5ed6). The core stayed DRC and LVS clean at
+34,833 um2 (29,460 um2 before), the core's own sign-off passed, and the
+settling bench read 5.17 mV at ss_hot and 0.2 V on the drawn core. The CI
+run of that commit (extracted core) gave, against the run of b94a396:
+
+=========================  ===============  ===============  ==========
+row                        b94a396          71d5ed6          limit
+=========================  ===============  ===============  ==========
+dispersion                 66.7 to 74.2 ps  42.7 to 59.6 ps  80 ps
+decide, errors             20 (4 cases)     18 (3 cases)     0
+settle_residue, worst      19.13 mV         9.62 mV          5 mV
+offset_sigma at 2.8 V      6.24 mV          6.27 mV          6 mV
+noise at ss_hot            0.795 mV         0.785 mV         0.8 mV
+power at tt                29.39 mW         30.02 mW         30 mW
+model_error_ps             5.26 ps          16.49 ps         15 ps
+core_ramp_spread at tt     40.9 ps          34.6 ps          40 ps
+follower_current, least    0.052 mA         0.0014 mA        0.2 mA
+=========================  ===============  ===============  ==========
+
+The decide errors moved to the 2.8 V cases at tt, ss_hot and ff_cold,
+where the drawn core read 8.1 to 9.6 mV of settling against 5.7 to 6.8 mV in
+the study. The difference was not traced. The drawn core carries the
+hundred strips' stubs and tracks at sin and at the taps, which the study copy
+did not. The input follower's least current fell to 0.0014 mA at ff_cold,
+where the divider at 0.7 of its resistance takes more of the follower's
+current at the top of the range. The power row and the model's agreement,
+both met before, failed, so the commit was reverted and the design is as it
+was at d6340db. By its currents the stage's 1.5 times tail costs about
+0.45 mW, and without it the study read 0.823 mV of noise. The model's
+16.49 ps was not analysed.
+
+
+A MOS feed-forward capacitor, not yet drawn
+-------------------------------------------
+
+In the 0.7 R design the settling error at the pair's input is negative in
+every 2.8 V case (about -1.2 mV at the pin at tt in the study), because ain
+still lags sin there, while the slow corners at 0.2 V want less feed-forward, not more.
+A feed-forward element that grows with the threshold would serve both. A
+5 V PMOS with its gate on ain and its source, drain and well on sin sits at
+a Vgs of about -0.6 V near a 0.2 V threshold (depleted) and about -1.6 V
+near 2.8 V (inverted), and its oxide follows the pair's over the process
+corners. In the study copy of the 0.7 R design (the ten-strip row of the table
+above, the device as a schematic element, its well and wiring not drawn, the
+old settling deck), a device of w = 14 um and l = 3 um in place of both MIM
+units read at most 4.7 mV over the twelve corner and threshold cases
+(6.8 mV with the MIM units), 3.9 mV at tt and 2.8 V and 3.7 mV at ss_hot and 0.2 V, with 0.776 mV
+of noise at ss_hot. At w = 15 um the worst case was the same and the noise
+0.770 mV. A MIM of half the area beside a w = 6 um device read 5.9 mV. It is a
+change of the core's devices, reviewed before any drawing (Design review, A
+MOS feed-forward capacitor), and it would sit on the 0.7 R design, whose
+power and wiring must be mended first.
+
+
 Offset budget by block
 ----------------------
 

@@ -359,3 +359,121 @@ revision was dropped. The rows below keep what it found.
        chain.
      - ``settling`` at every corner and threshold, row ``settle_residue``
        (project).
+
+
+Attenuators returned to vdd
+---------------------------
+
+Study runs on the drawn core showed that a faster attenuator tap is what the
+0.2 V cases after the 3.0 V rail need, and that a lower resistance to ground
+starves the input follower at the top of the range. A revision returned both
+attenuators to vdd through a power-down switch each, at 0.6 of their
+resistance, with the feed-forward MIM at 1.2 times its area, no capacitor on
+sref, the pair's tail at 1.2 times and the 1.8 V stage at 1.5 times their
+current. On copies of the extracted netlist it read at most 2.5 mV of settling
+error over the twelve corner and threshold cases, 0.772 mV of noise and
+28.83 mW. It was given with the specification for review before it was
+drawn, and the review worked by hand and on its own schematic copies of the
+cells (seed 1). The revision was dropped: the specification gives the
+dividers as 0.6 to ground, and W1 is the headroom loss that the attenuator is
+there to avoid. What was kept was drawn on attenuators returned to vss and
+later reverted (design notes, Attenuator strips at 0.7 of the resistance).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - With the taps at 0.6 sin + 0.4 vdd the common source sits 0.68 V
+       higher. At ss_hot and 2.8 V vddh - cs is 0.508 V against a tail Vdsat
+       of 0.632 V, and the tail current falls 21 % from 0.2 to 2.8 V (28 %
+       at ss_cold, 34 % with vddh at 4.75 V and vdd at 1.89 V, against 9 %
+       as built). The pin-to-latch gain at 2.8 V drops to 14.4 from 18.1 at
+       1.5 V on that split-supply case.
+     - blocks the revision
+     - Dropped. The attenuators stay returned to vss.
+     - Review's schematic runs at ss_hot, ss_cold and the split-supply
+       case; ``settling`` and ``decide`` at 2.8 V.
+   * - W2
+     - With the switches open in power-down, sin and sref have no DC path
+       and relax for about 10 us after each pin step, so the followers'
+       gate displacement current reads 12.9 nA at ss_hot and 119.5 nA at
+       ff, 100 C on the leakage bench, against 1.37 nA as built.
+     - blocks pd_leakage
+     - Dropped with W1. Returned to vss, the attenuators discharge sin and
+       sref in power-down as before.
+     - ``leakage`` at 100 C, row ``pd_leakage``.
+   * - W3
+     - vdd reaches both taps at 0.4 of its value, and the two attenuators'
+       distributed RC differ (the reference strips are 1.25 times longer),
+       so vdd ripple reaches the latch input at 36 to 64 mV/V at 400 MHz,
+       pin-referred, against 0.4 to 1.3 mV/V as built.
+     - costs margin
+     - Dropped with W1. Note that the same mismatch turns vss bounce into a
+       differential signal in the design as built; every bench holds vss and
+       vdd ideal.
+     - Review's .ac runs of vdd to the master's output at tt, ss_hot,
+       ss_cold and ff_cold.
+   * - W4
+     - The attenuator current flowing into vdd swings vdd's draw between
+       0.5 and 2.5 mA with the data, and on a 0.5 ns rise at ss_hot_rc_low
+       and 2.8 V it goes 0.061 mA negative. With vddh up and vdd unpowered,
+       vdd is back-driven to 0.71 to 0.93 V.
+     - costs margin
+     - Dropped with W1.
+     - Review's transient runs at the crossings.
+   * - W5
+     - The 1.5 times stage current lowers the stage tail's Vds - Vdsat at
+       balance by 30 to 70 mV, to -0.037 V at ss_hot_rc_low and 2.8 V (part
+       of it from W1's lower pa).
+     - costs margin
+     - The stage current was kept in the 0.7 R design on vss, since
+       reverted. The stage tail's margin at the crossings was not read on
+       its drawn core.
+     - ``core_bias``, and ``make crossings`` (not rerun for this design).
+   * - W6
+     - The switches' on-resistance runs 11.6 to 15.9 ohm (input) and 14.6 to
+       20.0 ohm (reference), 1.260 to 1.267 times, not 1.25, and the return
+       wiring outside the drawn core is never extracted (about 0.6 mV at the
+       pin for each unmatched ohm at 2.8 V).
+     - costs margin
+     - Dropped with W1.
+     - Review's operating-point runs.
+   * - W7
+     - At tt with the pin at 0 V and a 0.2 V threshold DC power is 34.7 mW
+       (33.3 mW as built), since the power from vdd falls only while sin is
+       above vdd.
+     - note
+     - Dropped with W1. The power row reads the 1.5 V pattern.
+     - Review's operating-point run at tt.
+   * - W8
+     - The offset of 5.98 mV at 2.8 V is within the 13 % spread of a
+       30-sample sigma of the 6 mV row, and the 0.2 and 1.5 V thresholds
+       were not given.
+     - note
+     - Every drawn design is judged on ``offset`` at all three thresholds.
+     - ``offset`` at 0.2, 1.5 and 2.8 V, row ``offset_sigma``.
+   * - W9
+     - With the whole revision the trip shift after a bias-line kick is at
+       most 0.15 mV at tt and ss_hot (0.46 mV as built), and the input
+       follower's least current on the 0.5 ns rise is 0.177 mA at ff_cold
+       and 0.211 mA at tt (0.083 and 0.155 mA as built, the review's
+       schematic figures). Removing the sref capacitors alone raises the
+       noise 0.7 %.
+     - note
+     - The sref capacitors were removed in the 0.7 R design, since
+       reverted. The follower current came from the vdd return and went
+       with it.
+     - ``bias_kick``, row ``kick_trip_shift`` (project); ``noise``;
+       ``dispersion``, row ``follower_current`` (project).
+   * - W10
+     - At 2.8 V the pin-to-latch gain falls 23 % at ff_hot_low and
+       ss_hot_rc_low, where decide already missed bits.
+     - risk
+     - Dropped with W1.
+     - ``make crossings`` (not rerun for this design).
