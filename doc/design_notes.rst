@@ -1136,9 +1136,9 @@ attenuators and chain                                       worst case    noise 
 ==========================================================  ============  =========  ============
 as drawn before this step                                   19.3 mV       0.795 mV   6.24 mV
 returned to vdd, 0.6 R, chain faster                        2.5           0.772      5.98 (6.17)
-two strips a unit, 0.75 R, stage 1.5 times, no sref MIM     7.1           0.805      -
-two strips, 0.8 R, stage 1.5 times, no sref MIM             9.3           0.794      -
-two strips, 0.75 R, stage 1.5 times, stage pair 0.75 wide   8.5           0.791      6.96 (6.17)
+two strips a unit, 0.75 R, feed-forward 1.1                 7.1           0.805      -
+two strips, 0.8 R, feed-forward 1.1                         9.3           0.794      -
+two strips, 0.75 R, feed-forward 1.2, stage pair 0.75 wide  8.5           0.791      6.96 (6.17)
 three w=5.73 strips a unit, 0.67 R, feed-forward 0.7        15.2          0.724      -
 five w=2.85 strips a unit, 0.65 R, feed-forward 0.8         8.3           0.791      -
 five w=2.85 strips a unit, 0.7 R, feed-forward 0.75, n 2.6  6.6           0.780      -
@@ -1147,11 +1147,13 @@ three reference follower units, reference divider 5/3 R     23 to 28      -     
 ==========================================================  ============  =========  ============
 
 Every row but the first two has the 1.8 V stage at 1.5 times its current
-and no capacitor on sref; the feed-forward MIM is given as a factor on its
+and no capacitor on sref (the last one the pair's tail at 1.2 times too);
+the feed-forward MIM is given as a factor on its
 area, and n is the neutralizing MIM's side in um. With more poly than the
 first divider (three wide strips a unit) the strips' capacitance to the
 bootstrapped well over-compensates the slow corners, where the capacitors
-run high, and the 0.2 V cases grow however small the MIM gets. With less
+run high, and with the MIM at 0.7 of its area the case at ss_hot and 0.2 V
+still read 15.2 mV. With less
 (two strips at 0.75 R) the noise rises over the row. Strips of a narrower
 kit width keep the area at the lower resistance: ten strips of w = 1.41 a
 unit at l = 21.7 um carry 1.06 times the first divider's poly area at 0.7
@@ -1159,10 +1161,11 @@ times its resistance, and an even count keeps the units' strips mirrored
 about the array's centre. The revision returned to vdd was dropped on its review (Design review,
 Attenuators returned to vdd). The 3.6 pF on sref held the reference follower
 after each kick through the reference attenuator, which left 1.2 to 1.4 mV
-on aref at the strobe in the 2.8 V cases, and without it the pair's input
-error at 2.8 V fell from about -1.8 to -0.2 mV (returned to vdd, tt and
-ss_hot). The stage at 1.5 times its current costs 0.45 mW and takes
-0.03 mV off the noise.
+on sref and about 0.8 mV on aref at the strobe in the 2.8 V cases, and
+without it the pair's input error at 2.8 V went from -1.8 and -2.1 mV to
+-0.1 and -0.2 mV (returned to vdd, tt and ss_hot). The stage at 1.5 times
+its current costs about 0.45 mW by its currents and took the noise from
+0.806 to 0.774 mV (returned to vdd, 0.75 R).
 
 The design was drawn at the last row but one: ten w = 1.41 strips a unit
 (input l = 21.7 um, reference l = 27.39 um, 1.248 times the resistance with
@@ -1216,7 +1219,8 @@ old settling deck), a device of w = 14 um and l = 3 um in place of both MIM
 units read at most 4.7 mV over the twelve corner and threshold cases
 (6.8 mV with the MIM units), 3.9 mV at tt and 2.8 V and 3.7 mV at ss_hot and 0.2 V, with 0.776 mV
 of noise at ss_hot. At w = 15 um the worst case was the same and the noise
-0.770 mV. A MIM of half the area beside a w = 6 um device read 5.9 mV. It is a
+0.770 mV. A MIM of half the area beside a w = 6 um device read 5.9 mV over
+the cases at tt and ss_hot at 2.8 V and at ss_hot and ss_cold at 0.2 V. It is a
 change of the core's devices, reviewed before any drawing (Design review, A
 MOS feed-forward capacitor), and it would sit on the 0.7 R design, whose
 power and wiring must be mended first.
