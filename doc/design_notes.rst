@@ -1221,9 +1221,11 @@ units read at most 4.7 mV over the twelve corner and threshold cases
 of noise at ss_hot. At w = 15 um the worst case was the same and the noise
 0.770 mV. A MIM of half the area beside a w = 6 um device read 5.9 mV over
 the cases at tt and ss_hot at 2.8 V and at ss_hot and ss_cold at 0.2 V. It is a
-change of the core's devices, reviewed before any drawing (Design review, A
-MOS feed-forward capacitor), and it would sit on the 0.7 R design, whose
-power and wiring must be mended first.
+change of the core's devices and was reviewed before any drawing (Design
+review, A MOS feed-forward capacitor). The review found that the study's
+figures rest on the kit's quasi-static channel: with its NQS flags on, the
+3 um channel left -7.6 to -12.6 mV at the pair's input at 0.2 V after the
+3.0 V rail. The device was not drawn.
 
 
 Offset budget by block

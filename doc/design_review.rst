@@ -477,3 +477,103 @@ later reverted (design notes, Attenuator strips at 0.7 of the resistance).
      - risk
      - Dropped with W1.
      - ``make crossings`` (not rerun for this design).
+
+
+A MOS feed-forward capacitor
+----------------------------
+
+A 5 V PMOS in place of the feed-forward MIM units (w = 14 um, l = 3 um, gate
+on ain, source, drain and well on sin) read at most 4.7 mV of settling error
+over the twelve corner and threshold cases in study copies of the 0.7 R
+design (design notes, A MOS feed-forward capacitor, not yet drawn). It was
+given with the specification for review before any drawing, and the review
+worked by hand and on its own schematic benches (master held in track, one
+0.5 ns step from a settled rail, error read at the pair's input at the
+decide strobe, seed 1). The device was not drawn. The rows below keep what
+the review found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The study sat on the 0.7 R design, which was reverted, and that
+       design's drawn core read 2.4 to 2.8 mV more at 2.8 V than its study
+       copies, a gap larger than the device's gain (6.8 to 4.7 mV) and
+       never traced.
+     - blocks the change
+     - Size the device again on the design as it stands and judge it only
+       on an extracted core with the device drawn.
+     - ``settling`` and ``decide`` on the drawn core.
+   * - M2
+     - The kit's model runs with trnqsmod = acnqsmod = 0, so the 3 um
+       channel answers at once. Its series resistance is 4.0 to 9.4 kohm at
+       1.5 V (0.75 to 0.97 kohm at 2.8 V), and in weak inversion the channel
+       drains by diffusion in about 2 ns. With the kit's NQS flags on, the
+       error at the pair's input read -7.6 to -12.6 mV at 0.2 V after the
+       3.0 V rail and -7.9 mV still 1 ns after the strobe at ss_hot, where
+       the MIM and the quasi-static device agree within 0.41 mV. A w = 42,
+       l = 1, nf = 4 device with NQS on read -0.74 mV in that case.
+     - blocks the change
+     - Any MOS feed-forward is run with trnqsmod = 1 or split along its
+       length, in short fingers.
+     - Review's step benches at 0.2, 1.5 and 2.8 V over the corners.
+   * - M3
+     - The quasi-static capacitance runs 42 to 50 fF at a 0.2 V threshold,
+       71 to 87 fF at 1.5 V and 111 to 115 fF at 2.8 V, steepest at sin - ain
+       of 1.0 to 1.15 V, where the dispersion edges cross 1.5 V. Over six
+       full-swing ramps the front end's lag spread rose from 21.4 to 30.8 ps
+       at tt (16.1 to 24.5 ps at ss_hot, 21.3 to 29.6 ps at ff_cold), and the
+       model's linear attenuator can't represent a bias-dependent
+       feed-forward.
+     - risk
+     - Not drawn.
+     - ``core_ramps`` (row ``core_ramp_spread``, project), ``dispersion``
+       and ``model`` at every corner.
+   * - M4
+     - With NQS on, noise at ss_hot and 1.5 V read 0.674 mV against 0.630 mV
+       with the MIM (0.625 mV quasi-static), as the pin-to-ain gain at 2 GHz
+       fell from 0.576 to 0.510 to 0.543. Scaled to the study that is 0.80
+       to 0.84 mV against 0.8 mV.
+     - risk
+     - Not drawn.
+     - ``noise`` at ss_hot, row ``noise``.
+   * - M5
+     - The device's own well on sin (about 120 um2 and 48 um of edge,
+       20 to 26 fF) was left out of the study. With it the follower's least
+       current on the 0.5 ns rise fell from 0.034 to 0.018 mA at tt and from
+       0.006 to 0.002 mA at ff_cold, and the well couples the substrate onto
+       sin but not sref.
+     - risk
+     - Not drawn.
+     - ``dispersion``, row ``follower_current`` (project); a bench with vss
+       bounce.
+   * - M6
+     - The kit's combined models hold toxe at 11.75 nm at every corner, so
+       the simulation can't show the oxide tracking the pair. Temperature
+       moves the inversion onset by about 0.15 V from 0 to 100 C instead, and
+       the hot slow 0.2 V case gets more feed-forward (50 fF hot, 42 fF
+       cold).
+     - note
+     - Not drawn.
+     - Review's .ac runs at 0 and 100 C.
+   * - M7
+     - w = 15 um is exactly a bin edge of the kit's 5 V PMOS (wmax of one
+       bin, wmin of the next), so the w = 14 and 15 um study points may sit
+       in different bins.
+     - note
+     - Keep sizes off bin edges.
+     - None yet.
+   * - M8
+     - Gate stress (sin - ain within 0.53 to 1.61 V in the transients, at
+       most about 2.1 V static), power-down leakage and offset are not a
+       concern, but a new instance changes the draw order of the fixed-seed
+       offset run.
+     - note
+     - Compare offsets on matched draws.
+     - ``offset`` at 0.2, 1.5 and 2.8 V.
