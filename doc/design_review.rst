@@ -393,8 +393,9 @@ later reverted (design notes, Attenuator strips at 0.7 of the resistance).
        higher. At ss_hot and 2.8 V vddh - cs is 0.508 V against a tail Vdsat
        of 0.632 V, and the tail current falls 21 % from 0.2 to 2.8 V (28 %
        at ss_cold, 34 % with vddh at 4.75 V and vdd at 1.89 V, against 9 %
-       as built). The pin-to-latch gain at 2.8 V drops to 14.4 from 18.1 at
-       1.5 V on that split-supply case.
+       as built). On that split-supply case the DC gain from the pin to the
+       master's output is 14.4 at 2.8 V against 18.1 at 1.5 V (20.3 at both
+       as built).
      - blocks the revision
      - Dropped. The attenuators stay returned to vss.
      - Review's schematic runs at ss_hot, ss_cold and the split-supply
@@ -414,9 +415,9 @@ later reverted (design notes, Attenuator strips at 0.7 of the resistance).
        so vdd ripple reaches the latch input at 36 to 64 mV/V at 400 MHz,
        pin-referred, against 0.4 to 1.3 mV/V as built.
      - costs margin
-     - Dropped with W1. Note that the same mismatch turns vss bounce into a
-       differential signal in the design as built; every bench holds vss and
-       vdd ideal.
+     - Dropped with W1. The design as built returns the attenuators to vss,
+       where the same RC mismatch would act on vss bounce. That was not run,
+       and every bench holds vss and vdd ideal.
      - Review's .ac runs of vdd to the master's output at tt, ss_hot,
        ss_cold and ff_cold.
    * - W4
@@ -472,7 +473,7 @@ later reverted (design notes, Attenuator strips at 0.7 of the resistance).
      - ``bias_kick``, row ``kick_trip_shift`` (project); ``noise``;
        ``dispersion``, row ``follower_current`` (project).
    * - W10
-     - At 2.8 V the pin-to-latch gain falls 23 % at ff_hot_low and
+     - At 2.8 V the preamp's gain falls 23 % at ff_hot_low and
        ss_hot_rc_low, where decide already missed bits.
      - risk
      - Dropped with W1.
