@@ -473,8 +473,8 @@ later reverted (design notes, Attenuator strips at 0.7 of the resistance).
      - ``bias_kick``, row ``kick_trip_shift`` (project); ``noise``;
        ``dispersion``, row ``follower_current`` (project).
    * - W10
-     - At 2.8 V the preamp's gain falls 23 % at ff_hot_low and
-       ss_hot_rc_low, where decide already missed bits.
+     - At 2.8 V the gain falls 23 %, from 5.22 to 4.04 at ff_hot_low and
+       from 6.31 to 4.85 at ss_hot_rc_low, where decide already missed bits.
      - risk
      - Dropped with W1.
      - ``make crossings`` (not rerun for this design).
