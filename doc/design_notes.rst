@@ -1115,14 +1115,15 @@ Attenuator strips at 0.7 of the resistance
 
 This step was drawn, run in CI and reverted, so the design is still the one
 described above. The split of the 0.2 V cases showed the tap's own
-recovery, not the chain, as the first thing to move: the 1.8 V stage at 1.5 times its current into 1/1.5 of its
-load changed the worst case at ss_hot and 0.2 V from 19.3 to 19.2 mV alone,
+recovery, not the chain, as the first thing to move: the 1.8 V stage at
+1.5 times its current into 1/1.5 of its load changed the worst case at ss_hot and 0.2 V from 19.3 to 19.2 mV alone,
 while a tap of lower resistance took it under 5 mV. A lower resistance to
 ground has three costs. The divider takes more of the input follower's
 current at the top of the range, shorter strips carry more mismatch, and
 less poly on the pin-driven well lowers the attenuator's gain above 1 GHz,
-where more than half of the input-referred noise lies (the noise bench's
-spectrum at ss_hot).
+where about two thirds of the input-referred noise lies (the noise bench's
+spectrum at ss_hot, integrated from its printed points, which sum to
+0.71 mV against the bench's 0.795 mV).
 
 The study runs were made as in the sections above, on copies of the drawn
 core's netlist with the old settling deck (20 ps step limit). The noise is
@@ -1158,8 +1159,8 @@ still read 15.2 mV. With less
 kit width keep the area at the lower resistance: ten strips of w = 1.41 a
 unit at l = 21.7 um carry 1.06 times the first divider's poly area at 0.7
 times its resistance, and an even count keeps the units' strips mirrored
-about the array's centre. The revision returned to vdd was dropped on its review (Design review,
-Attenuators returned to vdd). The 3.6 pF on sref held the reference follower
+about the array's centre. The revision returned to vdd was dropped on its
+review (Design review, Attenuators returned to vdd). The 3.6 pF on sref held the reference follower
 after each kick through the reference attenuator, which left 1.2 to 1.4 mV
 on sref and about 0.8 mV on aref at the strobe in the 2.8 V cases, and
 without it the pair's input error at 2.8 V went from -1.8 and -2.1 mV to
@@ -1199,7 +1200,8 @@ where the divider at 0.7 of its resistance takes more of the follower's
 current at the top of the range. The power row and the model's agreement,
 both met before, failed, so the commit was reverted and the design is as it
 was at d6340db. By its currents the stage's 1.5 times tail costs about
-0.45 mW, and without it the study read 0.823 mV of noise. The model's
+0.45 mW, and without it the study read 0.823 mV of noise (five w = 2.85
+strips a unit at 0.65 R, feed-forward 0.8). The model's
 16.49 ps was not analysed.
 
 
@@ -1208,17 +1210,19 @@ A MOS feed-forward capacitor, not yet drawn
 
 In the 0.7 R design the settling error at the pair's input is negative in
 every 2.8 V case (about -1.2 mV at the pin at tt in the study), because ain
-still lags sin there, while the slow corners at 0.2 V want less feed-forward, not more.
+still lags sin there, while the slow corners at 0.2 V want less
+feed-forward, not more.
 A feed-forward element that grows with the threshold would serve both. A
 5 V PMOS with its gate on ain and its source, drain and well on sin sits at
 a Vgs of about -0.6 V near a 0.2 V threshold (depleted) and about -1.6 V
-near 2.8 V (inverted), and its oxide follows the pair's over the process
-corners. In the study copy of the 0.7 R design (the ten-strip row of the table
+near 2.8 V (inverted), and in silicon its oxide would follow the pair's
+over the process corners (the kit's models hold the oxide thickness at every
+corner, Design review M6). In the study copy of the 0.7 R design (the ten-strip row of the table
 above, the device as a schematic element, its well and wiring not drawn, the
 old settling deck), a device of w = 14 um and l = 3 um in place of both MIM
 units read at most 4.7 mV over the twelve corner and threshold cases
-(6.8 mV with the MIM units), 3.9 mV at tt and 2.8 V and 3.7 mV at ss_hot and 0.2 V, with 0.776 mV
-of noise at ss_hot. At w = 15 um the worst case was the same and the noise
+(6.8 mV with the MIM units), 3.9 mV at tt and 2.8 V and 3.7 mV at ss_hot
+and 0.2 V, with 0.776 mV of noise at ss_hot. At w = 15 um the worst case was the same and the noise
 0.770 mV. A MIM of half the area beside a w = 6 um device read 5.9 mV over
 the cases at tt and ss_hot at 2.8 V and at ss_hot and ss_cold at 0.2 V. It is a
 change of the core's devices and was reviewed before any drawing (Design

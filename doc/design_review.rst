@@ -365,8 +365,9 @@ Attenuators returned to vdd
 ---------------------------
 
 Study runs on the drawn core showed that a faster attenuator tap is what the
-0.2 V cases after the 3.0 V rail need, and that a lower resistance to ground
-starves the input follower at the top of the range. A revision returned both
+0.2 V cases after the 3.0 V rail need, and that at a lower resistance to
+ground sin lags at the top of the range at ff_cold, where the divider takes
+more of the input follower's current. A revision returned both
 attenuators to vdd through a power-down switch each, at 0.6 of their
 resistance, with the feed-forward MIM at 1.2 times its area, no capacitor on
 sref, the pair's tail at 1.2 times and the 1.8 V stage at 1.5 times their
