@@ -70,10 +70,10 @@ echo "ivdd_ma = $&ivdd_ma"
 * devices carry no names.
 let follower_in = 1e6 * abs(@m.xdut.xfin1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfin5.xmc.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran i_follower_in_ua avg follower_in from=2.5n to=5n
-echo "branch follower_in $&i_follower_in_ua 2250"
+echo "branch follower_in $&i_follower_in_ua 2163"
 let follower_ref = 1e6 * abs(@m.xdut.xfref1.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref2.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref3.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xfref4.xmc.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran i_follower_ref_ua avg follower_ref from=2.5n to=5n
-echo "branch follower_ref $&i_follower_ref_ua 1800"
+echo "branch follower_ref $&i_follower_ref_ua 1731"
 let master_tail = 1e6 * abs(@m.xdut.xmaster.xtail.msky130_fd_pr__nfet_01v8[id])
 meas tran i_master_tail_ua avg master_tail from=2.5n to=5n
 echo "branch master_tail $&i_master_tail_ua 500"

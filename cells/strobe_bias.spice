@@ -22,8 +22,8 @@ XMLFC vbpf ibias lf vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 p
 XMLT lt mb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 XMLTC vbpt ibias lt vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 
-* 5 V PMOS diodes at 25 uA: the unit of the follower sources (w=1.25 l=0.5) and of the tail (w=2.5 l=1)
-XMDF vbpf vbpf vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.63 as=0.63 pd=3.5 ps=3.5
+* 5 V PMOS diodes at 25 uA: the unit of the follower sources (w=1.3 l=1) and of the tail (w=2.5 l=1)
+XMDF vbpf vbpf vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1.3 l=1 ad=0.65 as=0.65 pd=3.6 ps=3.6
 XMDT vbpt vbpt vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 
 * vbn feed, one tail unit from vbpt in place of a 1.8 V copy of vbps, which sat 0.5 V below its diode

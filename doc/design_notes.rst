@@ -1285,6 +1285,65 @@ add capacitance at sin where the follower already runs short of current. So
 offset_sigma at 2.8 V trades directly against decide and follower_current at
 this power. The 0.2 V threshold was not split.
 
+Follower sources across the pin range
+-------------------------------------
+
+The power row is read from the function bench, whose pin swings between the
+rails against a 1.5 V threshold. With the pin and the threshold held, the
+power bench read 26.10 to 33.08 mW at tt over pins of 0, 1.5 and 3.0 V and
+thresholds of 0.2, 1.5 and 2.8 V, the worst with the pin at 0 V and the
+threshold at 0.2 V (``signoff sim signoff/strobe.toml power --corner tt``,
+extracted core, the other cells from their schematics). Each follower source
+(w = 22.5, l = 0.5) copied a diode that sits at its own Vsg, while its drain
+sits at sin, which spans 1.33 to 4.11 V at tt. Channel-length modulation took
+a unit from 0.535 mA at the bottom of the range to 0.375 mA at the top, and
+the nine units' vddh current moved by 1.4 mA.
+
+We tried these sources on study copies of the comparator (the power bench at
+tt and the dispersion bench at tt and ss_hot, run with ``signoff sim`` as
+above, a dash where not run):
+
+================================  ===========  ==========  ===============  ===============
+source and diode                  copy ratio   power, mW   dispersion tt,   dispersion
+                                                           ps               ss_hot, ps
+================================  ===========  ==========  ===============  ===============
+w=22.5 l=0.5, w=1.25 l=0.5        18           33.08       73.49            74.22
+w=22.5 l=0.5, w=1.345 l=0.5       16.7         31.67       73.24            74.71
+w=45 l=1.25, w=2.5 l=1.25         18           29.97       \-               \-
+w=44 l=1.25, w=2.5 l=1.25         17.6         29.51       76.66            \-
+w=44 l=1.25, w=2.33 l=1.25        18.9         30.91       75.93            \-
+w=22.5 l=1, w=1.3 l=1             17.3         29.20       74.95            78.86
+================================  ===========  ==========  ===============  ===============
+
+Less current alone costs little dispersion (second row), and the wide
+sources cost about 2.4 ps at tt at the current of the first row (fifth
+row), so we kept the width and the drain at sin. At l = 1 the drain
+capacitance hardly changes (.ac of one unit at tt and sin = 2.75 V: 10.1 fF
+at l = 0.5, 10.3 fF at l = 1), but the output conductance falls from 55 to
+20 uS a unit. A study resistor of 5.6 kohm from sin to a source at the trip
+level, which puts back the difference for five units, took ss_hot from
+78.86 to 75.44 ps. The short sources' conductance at sin had been holding the
+slow 0.2 V edges about 5 ps earlier at ss_hot. Any conductance there is a
+current that moves with the pin, so the power row and this share of the
+dispersion trade directly.
+
+A cascode on each source, biased from a replica with a resistor between the
+two gate lines, was swept at the device level. It holds the current within
+2 % over most of the range, but at ss_cold with the pin at 3.0 V only 0.55 V
+is left across the source, where it gave 0.29 mA a unit against 0.35 mA for
+the l = 0.5 source, and it removes the conductance at sin as well. It was
+not drawn.
+
+The sources are now w = 22.5 l = 1, 17.3 times a w = 1.3 l = 1 diode
+(0.43 mA a unit). The redrawn follower is 282.4 um2 against 261.6 um2, its
+extraction gives 26.8 fF a unit on out as before, and the bias cell keeps its
+area. At tt the study gave 29.20 mW at the worst pin and threshold, 27.65 mW
+on the function bench, dispersion 66.16 to 78.86 ps over the four corners
+(ss_cold 68.85, ff_cold 66.16), noise 0.793 mV at ss_hot and 6.11 mV of
+offset at 2.8 V on the 30 samples (6.24 mV before). The input follower keeps
+less current on the fastest rise (0.019 mA at ff_cold against 0.052 mA).
+
+
 The model
 =========
 

@@ -285,6 +285,12 @@ notes give the history.
        since its benches still simulate them from their schematics.
      - ``signoff run signoff/core.toml`` (row ``core_dispersion``),
        ``function`` and ``dispersion``.
+   * - R26
+     - The follower sources' drains sit at sin. At l=0.5 they drew 33.08 mW
+       at tt with the pin at 0 V and the threshold at 0.2 V.
+     - misses power
+     - Sources at l=1, 0.43 mA a unit.
+     - ``power`` (row ``power_held``).
 
 
 A held reference

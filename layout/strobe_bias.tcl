@@ -14,7 +14,7 @@ set rows {
         {XMDT pfet_g5v0d10v5 2.5 1 1 vbpt vbpt vddh vddh}
         {XMRP pfet_g5v0d10v5 2.5 1.8 1 xr vbpt vddh vddh}
         {XMRPC pfet_g5v0d10v5 5 1 1 vpa vdd xr xr}
-        {XMDF pfet_g5v0d10v5 1.25 0.5 1 vbpf vbpf vddh vddh}
+        {XMDF pfet_g5v0d10v5 1.3 1 1 vbpf vbpf vddh vddh}
     }
     {
         {XMLFC nfet_g5v0d10v5 2.5 1 1 vbpf ibias lf vss}

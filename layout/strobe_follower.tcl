@@ -6,7 +6,8 @@ set follower_w 15
 set follower_nf 3
 set source_w 11.25
 set source_nf 2
-set length 0.5
+set follower_l 0.5
+set source_l 1
 
 # the two n-wells are on out and vddh; HV wells on different nets need 2 um
 set well_gap 2.0
@@ -86,8 +87,8 @@ set top strobe_follower
 cellname create $top
 load $top
 
-set follower [device sky130_fd_pr__pfet_g5v0d10v5 w $follower_w l $length nf $follower_nf]
-set source [device sky130_fd_pr__pfet_g5v0d10v5 w $source_w l $length nf $source_nf]
+set follower [device sky130_fd_pr__pfet_g5v0d10v5 w $follower_w l $follower_l nf $follower_nf]
+set source [device sky130_fd_pr__pfet_g5v0d10v5 w $source_w l $source_l nf $source_nf]
 
 # follower west, current source east, the source dropped so that its south gate row lies
 # under the follower's and vbp runs along the south side, away from in
