@@ -412,8 +412,8 @@ core, tt / ss_cold / ff_cold):
 The follower must source the divider's 1.1 mA at the top of the range plus
 about 215 fF times 4.8 V/ns, against five units of 0.37 to 0.44 mA there.
 More current costs about 2 mW for each 0.2 mA in the input and reference
-followers together, and the power row has 0.6 mW left, so the row stays
-pending with its best figure.
+followers together, and the power row then had 0.6 mW left, so the row
+stays pending with its best figure.
 
 Branch currents of the drawn core
 ---------------------------------
@@ -1315,7 +1315,9 @@ w=44 l=1.25, w=2.33 l=1.25        18.9         30.91       75.93            \-
 w=22.5 l=1, w=1.3 l=1             17.3         29.20       74.95            78.86
 ================================  ===========  ==========  ===============  ===============
 
-Less current alone costs little dispersion (second row), and the wide
+The second and fifth rows ran four of the nine power cases (pins of 0 and
+1.5 V, thresholds of 0.2 and 1.5 V), which hold the worst one. Less current
+alone costs little dispersion (second row), and the wide
 sources cost about 2.4 ps at tt at the current of the first row (fifth
 row), so we kept the width and the drain at sin. At l = 1 the drain
 capacitance hardly changes (.ac of one unit at tt and sin = 2.75 V: 10.1 fF
@@ -1328,20 +1330,25 @@ current that moves with the pin, so the power row and this share of the
 dispersion trade directly.
 
 A cascode on each source, biased from a replica with a resistor between the
-two gate lines, was swept at the device level. It holds the current within
-2 % over most of the range, but at ss_cold with the pin at 3.0 V only 0.55 V
-is left across the source, where it gave 0.29 mA a unit against 0.35 mA for
-the l = 0.5 source, and it removes the conductance at sin as well. It was
-not drawn.
+two gate lines, was swept at the device level (DC sweeps of one unit at
+27 C). At tt it held the current within 2 % for sin from 1.4 to 2.8 V and
+within 5 % up to 3.5 V. With the ss models, vddh at 4.75 V and sin at 4.2 V,
+the top of the pin range at ss_cold, only 0.55 V is left across the source,
+and it gave 0.29 mA a unit against 0.35 mA for the l = 0.5 source. It also
+removes the conductance at sin. It was not drawn.
 
 The sources are now w = 22.5 l = 1, 17.3 times a w = 1.3 l = 1 diode
 (0.43 mA a unit). The redrawn follower is 282.4 um2 against 261.6 um2, its
 extraction gives 26.8 fF a unit on out as before, and the bias cell keeps its
-area. At tt the study gave 29.20 mW at the worst pin and threshold, 27.65 mW
-on the function bench, dispersion 66.16 to 78.86 ps over the four corners
-(ss_cold 68.85, ff_cold 66.16), noise 0.793 mV at ss_hot and 6.11 mV of
-offset at 2.8 V on the 30 samples (6.24 mV before). The input follower keeps
-less current on the fastest rise (0.019 mA at ff_cold against 0.052 mA).
+area. ``signoff run`` of both configurations on a clean clone of commit
+e979df7 gave 29.20 mW at tt at the worst pin and threshold (26.0 mW at the
+best) and 27.65 mW on the function bench, dispersion 66.2 to 78.9 ps over
+the four corners, 0.793 mV of noise at ss_hot, 6.11 mV of offset at 2.8 V
+(6.24 mV before), 16.8 mV of settling residue at worst (19.1 mV before) and
+the same 20 decide errors. The input follower keeps less current on the
+fastest rise (0.019 mA at ff_cold against 0.052 mA), and core_ramp_spread
+rose from 40.9 to 43.5 ps at tt. The core's own configuration signed off,
+with core_dispersion 54.7 to 66.4 ps.
 
 
 The model

@@ -56,8 +56,9 @@ layout/strobe_core.tcl and extracted by signoff, capacitance only) with the
 followers, latches and bias from their schematics, whose wiring and wells the
 comparator's netlist carries, and the model's figures come from
 strobe/model.py with its block runs on that netlist. core_dispersion runs the
-extractions of all four drawn cells. They come from the CI run of commit
-b94a396 (`bash .ci/run` on a clean clone, 38 min 23 s on 8 cores), at the
+extractions of all four drawn cells. They come from `signoff run
+signoff/strobe.toml -j 6` and `signoff run signoff/core.toml -j 2` on a clean
+clone of commit e979df7, the runs that CI makes, at the
 corners of the specification (tt 1.8/5.0 V 27 C; ss_hot 1.71/4.75 V 100 C;
 ss_cold 1.71/4.75 V 0 C; ff_cold 1.89/5.25 V 0 C). Rows marked pending are on
 signoff/pending with their reasons, and the design notes record the attempts.
@@ -67,26 +68,26 @@ doc/datasheet.rst gives every row at every corner.
 |---|---|---|---|---|
 | function_tt: wrong decisions, 400 MHz, typical | 0 | 0 | tt | met |
 | function: wrong decisions, every corner | 0 | 0 | all four corners | met |
-| dispersion, every corner | 80 ps | 74.2 ps (66.7 to 74.2) | ss_hot | met |
-| dispersion_tt | 80 ps | 73.5 ps | tt | met |
-| dispersion_stretch | 40 ps | 74.2 ps | ss_hot | missed (stretch, gates nothing) |
+| dispersion, every corner | 80 ps | 78.9 ps (66.2 to 78.9) | ss_hot | met |
+| dispersion_tt | 80 ps | 75.0 ps | tt | met |
+| dispersion_stretch | 40 ps | 78.9 ps | ss_hot | missed (stretch, gates nothing) |
 | decide: 10 mV beyond the trip point, 0.2 to 2.8 V | 0 | 6 | tt and ff_cold at 2.8 V (20 errors in 4 of 12 cases) | missed, pending |
-| offset_sigma, 30 samples | 6 mV | 6.24 mV (5.34 to 6.24) | tt, 2.8 V | missed, pending |
-| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.795 mV | ss_hot | met |
+| offset_sigma, 30 samples | 6 mV | 6.11 mV (5.19 to 6.11) | tt, 2.8 V | missed, pending |
+| noise to 2 GHz, estimate from .noise | 0.8 mV | 0.793 mV | ss_hot | met |
 | pd_leakage at 100 C | 10 nA | 1.37 nA | every corner | met |
-| power at 400 MHz | 30 mW | 29.39 mW | tt | met |
-| model_dispersion_tt (model) | none | 78.75 ps | tt | printed |
-| goal model_error_ps | 15 ps | 5.26 ps | tt | met |
-| jitter (model, stretch) | 2 ps | 2.57 ps (2.03 to 2.57) | ss_hot | missed (stretch, gates nothing) |
-| core_dispersion (core configuration, all cells extracted) | 80 ps | 64.3 ps (52.4 to 64.3) | tt | met, SIGNOFF PASS |
+| power at 400 MHz, worst over the pin at 0, 1.5 and 3.0 V and the threshold at 0.2, 1.5 and 2.8 V (rows power_held and power) | 30 mW | 29.20 mW (26.0 to 29.20; 27.65 mW on the function bench's pattern) | tt, pin 0 V, threshold 0.2 V | met |
+| model_dispersion_tt (model) | none | 79.91 ps | tt | printed |
+| goal model_error_ps | 15 ps | 4.96 ps | tt | met |
+| jitter (model, stretch) | 2 ps | 2.53 ps (1.995 to 2.53) | ss_hot | missed (stretch, gates nothing) |
+| core_dispersion (core configuration, all cells extracted) | 80 ps | 66.4 ps (54.7 to 66.4) | tt | met, SIGNOFF PASS |
 | latch_hold_leak (own row) | 2 % | 1.6e-5 % | ss_cold | met |
 | latch_tail_margin (own row) | 0 mV | 163 mV | ss_cold | met |
-| branch_error (own row) | 10 % | 5.66 % | ss_hot | met |
-| core_branch_error (own row) | 10 % | 2.66 % | ss_cold | met |
+| branch_error (own row) | 10 % | 3.37 % | ff_cold | met |
+| core_branch_error (own row) | 10 % | 2.70 % | ss_cold | met |
 | kick_trip_shift (own row) | +-1 mV | -0.55 mV | ss_hot, 2.8 V | met |
-| core_ramp_spread (own row) | 40 ps | 40.9 ps (29.0 to 40.9) | tt | missed, pending |
-| settle_residue (own row) | 5 mV | 19.1 mV (0.95 to 19.1) | ss_hot, 0.2 V | missed, pending |
-| follower_current (own row) | 0.2 mA | 0.052 mA (0.052 to 0.190) | ff_cold | missed, pending |
+| core_ramp_spread (own row) | 40 ps | 43.5 ps (33.4 to 43.5) | tt | missed, pending |
+| settle_residue (own row) | 5 mV | 16.8 mV (2.1 to 16.8) | ss_cold, 0.2 V | missed, pending |
+| follower_current (own row) | 0.2 mA | 0.019 mA (0.019 to 0.124) | ff_cold | missed, pending |
 
 The drawn core is 94.9 um by 310.5 um. It and the follower, latch and bias
 cells are DRC and LVS clean, and the layout fault is caught. A 16 fF MIM from
@@ -127,6 +128,7 @@ Longer runs outside CI are make targets whose results are kept in doc/runs/
 | bench | what it does |
 |---|---|
 | function | 24 PRBS bits of 0 to 3.0 V with 0.5 ns edges against 1.5 V, strobed mid-bit at 400 MHz; decisions read 1 ns after each strobe and again just before the next one; power over whole cycles; the follower, latch and bias branch currents against their design values |
+| power | the pin held at 0, 1.5 and 3.0 V against thresholds of 0.2, 1.5 and 2.8 V, strobed at 400 MHz: power from both supplies over eight whole strobe periods |
 | core_bias | the core's supply currents at balance (tail and bleeds on vddh, shifter sources and stage on vdd) against their design values |
 | decide | finds the trip point, then trip +- 10 mV bits after full-swing bits and after 1.2 us rests at each rail, at 0.2, 1.5 and 2.8 V |
 | settling | each stage of the chain (ain - aref, cascode sources, pa - pb, sa - sb, lp - ln) at the decide strobe instant after full-swing bits and after 1.2 us rests at each rail, each referred to the pin through its own gain; the row reads lp - ln |
