@@ -43,8 +43,7 @@ XBIAS ibias pd vbpf vbpt vbps vbn vddh vdd vss strobe_bias
 
 * The follower, latch and bias cells are simulated here from their schematics, which carry no wiring,
 * since their benches probe devices by name. Their own wiring and wells are added below: the follower's
-* well junction and wire as first estimated (its extraction gives 27 fF a unit on out, with the l=1
-* source as with the earlier l=0.5 one), and the
+* well junction and wire as first estimated (its extraction gives 27 fF a unit on out), and the
 * latch's from its extraction (outputs 17 fF each and 7 fF between them, inputs 4 fF, so the master's
 * outputs carry the slave's inputs too).
 XDWIN vss sin sky130_fd_pr__model__parasitic__diode_pd2nw area=550 perim=120
