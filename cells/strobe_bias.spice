@@ -2,6 +2,8 @@
 * Each diode sits at the Vds of its copies, through a cascode or a replica, so the copies hold their
 * design current at every corner. In power-down pd shunts ibias to vss and pulls vbn low; the PMOS
 * lines then rise through their starved diodes and every current source in the IP turns off.
+* Power-up needs vdd no later than vddh: with vdd low XMDNC is off, and XMPVC charges vbn toward
+* vddh across the 1.8 V gates on it.
 
 .subckt strobe_bias ibias pd vbpf vbpt vbps vbn vddh vdd vss
 

@@ -47,7 +47,7 @@ Ports
    * - vref
      - in
      - 0.2 to 2.8 V, DC
-     - Threshold, filtered inside by 10 kohm and 7.2 pF (72 ns).
+     - Threshold, filtered inside by 10 kohm and 7.2 pF (72 ns at typical).
    * - stbp, stbn
      - in
      - CML, vdd - 0.38 V high, vdd - 0.98 V low
@@ -69,6 +69,7 @@ Ports
      - supply
      - 5.0 V and 1.8 V, each within 5 %
      - vddh feeds the followers and the pair, vdd the shifters and latches.
+       At power-up vdd must be up no later than vddh.
 
 Operating conditions
 --------------------
@@ -90,13 +91,19 @@ Operating conditions
      - 1 kohm or less (as in every bench)
    * - Strobe
      - 400 MHz CML, 100 ps edges, through 50 ohm
+   * - Power-up
+     - vdd must be up no later than vddh. With vddh first, vbn charges toward
+       vddh and overstresses the 1.8 V devices on it.
 
 Using the IP
 ------------
 
-The threshold is a DC input. Its filter's time constant is 72 ns, so a 1 V
-step of the threshold needs about 0.5 us to settle to 1 mV, and a DAC output
-can drive it directly. The DUT's 50 ohm line sees the pin's capacitance (about
+The threshold is a DC input, and a DAC output can drive it directly. The
+filter is 10 kohm and 7.2 pF (72 ns at typical), and the threshold source's
+resistance adds to the 10 kohm. A 1 V step settles to 1 mV in about seven time
+constants, about 0.5 us at typical with a stiff source and longer at the slow
+corners (0.74 us at ss_hot through 1 kohm in a study on commit efd7237, design
+notes, Threshold settling through its source). The DUT's 50 ohm line sees the pin's capacitance (about
 469 fF, from the model's admittance run at tt). The bias input must be a
 100 uA current source from vddh's side.
 
@@ -121,8 +128,11 @@ with their reasons:
   while the aref-side devices are off and kicks aref up by about 100 mV (tt),
   and aref and the preamp are still recovering at the strobe. At 0.2 V at
   ss_hot and ss_cold it is the bit after the 3.0 V rail (4 each), where the
-  neutralizing MIM's charge reaches aref after the pair's kick. The other
-  eight cases are right. The settling behind these errors reaches 16.8 mV at
+  neutralizing MIM's charge reaches aref after the pair's kick. These four
+  are the cases of the decide bench's bit pattern, and a case that pattern
+  reads right is not thereby right for every pattern. Other patterns, run at
+  four of the other eight cases only, read right there (design notes, Decide
+  beyond the bench's pattern). The settling behind these errors reaches 16.8 mV at
   the pin at the decide strobe (row settle_residue). A quarter to two fifths
   of it is already at the pair's input (4.4 mV at ss_cold and 0.2 V, 4.2 mV
   at tt and 2.8 V), and the four stages after the pair, each of 84 to 116 ps

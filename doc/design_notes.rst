@@ -1350,6 +1350,79 @@ fastest rise (0.019 mA at ff_cold against 0.052 mA), and core_ramp_spread
 rose from 40.9 to 43.5 ps at tt. The core's own configuration signed off,
 with core_dispersion 54.7 to 66.4 ps.
 
+Supply order at power-up
+------------------------
+
+The documents gave no order for the two supplies. With vddh up and vdd still
+at 0 V, XMPV and XMPVC in the bias cell push their current into vbn while
+XMDNC, whose gate is on vdd, is off, so nothing takes it out and vbn charges
+toward vddh. The 1.8 V devices on vbn (both latch tails, the stage tail,
+XMLS, XMDN and the drain of XMDNC) see it across gate and source.
+
+A study deck at tt ramped each supply in 100 ns from 0 V with the pin and the
+threshold at 1.5 V, pd low and the strobe held (ngspice on the cells that
+``signoff sim signoff/strobe.toml power --corner tt`` wrote for commit
+efd7237: extracted core, other cells from their schematics; 5 us from every
+node at 0 V, and for the 3 and 1 us leads also from the operating point with
+both supplies at 0 V, which gave the same peaks). vbn peaked at 5.00 V with vddh 3 us ahead of vdd and at 3.27 V
+with it 1 us ahead. With vddh 300 or 30 ns ahead, both together, or vdd 1 us
+ahead, vbn stayed at 0.881 V, its operating point. Decisions after power-up
+were not run in this deck.
+
+Cause: a PMOS-fed diode line whose sink is gated by the other supply. Fix:
+the datasheet's Operating conditions and both Ports tables now require vdd up
+no later than vddh. The circuit is unchanged; a clamp on vbn that works
+without vdd was not designed.
+
+Threshold settling through its source
+-------------------------------------
+
+The datasheet gave 0.5 us for a 1 V threshold step to settle to 1 mV from the
+72 ns design value of the filter alone. The same study cells, with a 1.0 to
+2.0 V step of the threshold source at 100 ns, the pin at 1.5 V and the strobe
+held (commit efd7237, each corner's cells from ``signoff sim ... power``),
+gave these time constants (to 63.2 % of the step at sref) and times to within
+1 mV of the final sref:
+
+===========  ===================  ===================
+corner       stiff source         through 1 kohm
+===========  ===================  ===================
+tt           75.1 ns, 0.52 us     82.4 ns, 0.57 us
+ss_hot       99.1 ns, 0.69 us     107.3 ns, 0.74 us
+ss_cold      93.8 ns, 0.65 us     102.0 ns, 0.71 us
+ff_cold      56.5 ns, 0.40 us     63.0 ns, 0.44 us
+===========  ===================  ===================
+
+The 1 kohm source the datasheet allows adds 10 % to the 10 kohm. The rest
+moves with the corner through the poly resistor, the MIM and the follower
+gates, which were not split here. Each settles
+in about seven time constants. The datasheet now gives the filter's parts and
+that rule in place of one time.
+
+Decide beyond the bench's pattern
+---------------------------------
+
+The datasheet called the eight decide cases without errors right. That holds
+only for the decide bench's pattern. Study copies of the bench's generator
+with other patterns ran through ``signoff sim`` on the same cells (commit
+efd7237, extracted core, trip point bisected as in the bench):
+
+- 42 bits with a 10 mV bit after a rail in ten contexts: a high bit after
+  the 0 V rail in L R0 H, H H R0 H, R1 R0 H and R0 R0 H, a low bit after the
+  3.0 V rail in the four mirrors of these, and a bit on the rail's own side
+  (R0 L, R1 H). 0 errors at tt 0.2 and 1.5 V, at ss_hot 1.5 V and at ff_cold
+  1.5 V; 8 at tt 2.8 V, every high bit after the 0 V rail (4 of 4, both
+  reads), the case the bench already misses;
+- 333 bits with two bursts of 80 bits alternating between the rails and two
+  of 80 bits at the rails in pairs (R1 R1 R0 R0), each burst followed by
+  10 mV bits: 0 errors at tt 1.5 V (weakest read 425 mV), so full-swing
+  activity did not pump sref through its filter there.
+
+Of the eight cases the bench reads right, ss_hot 2.8 V, ss_cold 1.5 and
+2.8 V and ff_cold 0.2 V were not run with these patterns, and a pattern run
+is a sample, not a proof for every pattern. The datasheet now names the four cases as those of the
+decide bench's pattern and says where other patterns were run.
+
 
 The model
 =========

@@ -41,7 +41,7 @@ without loading the follower's output.
 
 | port | level | notes |
 |---|---|---|
-| vddh, vdd | 5.0 V and 1.8 V, each +-5 % | 0 to 100 C |
+| vddh, vdd | 5.0 V and 1.8 V, each +-5 % | 0 to 100 C; at power-up vdd must be up no later than vddh (with vddh first, vbn charges toward vddh and overstresses the 1.8 V devices on it) |
 | vin | 0 to 3.0 V | DUT pin, through 50 ohm in the benches; carries the input attenuator's n-well (about 225 fF at 3 V, 1.4 nA at 100 C) |
 | vref | 0.2 to 2.8 V | threshold, DC, through 1 kohm in the benches |
 | stbp, stbn | CML, high vdd - 0.38 V, low vdd - 0.98 V | the master decides on the rise of stbp |
