@@ -292,15 +292,12 @@ notes give the history.
      - Sources at l=1, 0.43 mA a unit.
      - ``power`` (row ``power_held``).
    * - R27
-     - The documents gave no supply order, though vddh 3 us before vdd
-       charged vbn to 5.0 V on 1.8 V devices; timed the threshold's
-       settling for a stiff source at typical; and called the eight other
-       decide cases right.
+     - The documents gave no supply order (vddh first put 5.0 V on vbn's
+       1.8 V gates), stiff-source settling, and eight decide cases
+       right.
      - misleads users
-     - Datasheet and README: vdd up no later than vddh, the filter's parts
-       and source, decide's cases as the bench pattern's.
-     - Study decks at tt and the corners (design notes, Supply order at
-       power-up and the two sections after it).
+     - vdd first; filter with source; the bench pattern's cases.
+     - Study decks (design notes).
 
 
 A held reference
