@@ -102,10 +102,11 @@ The threshold is a DC input, and a DAC output can drive it directly. The
 filter is 10 kohm and 7.2 pF (72 ns at typical), and the threshold source's
 resistance adds to the 10 kohm. A 1 V step settles to 1 mV in about seven time
 constants, about 0.5 us at typical with a stiff source and longer at the slow
-corners (0.74 us at ss_hot through 1 kohm in a study on commit efd7237, design
-notes, Threshold settling through its source). The DUT's 50 ohm line sees the pin's capacitance (about
-469 fF, from the model's admittance run at tt). The bias input must be a
-100 uA current source from vddh's side.
+corners: 0.74 us at ss_hot through 1 kohm in a study deck on commit efd7237,
+extracted core and the other cells from their schematics (design notes,
+Threshold settling through its source). The DUT's 50 ohm line sees the pin's
+capacitance (about 469 fF, from the model's admittance run at tt). The bias
+input must be a 100 uA current source from vddh's side.
 
 The decision on qp and qn is valid from about 1 ns after the rise of stbp
 until the next rise, and it must be sampled in that window. Offset is not
@@ -131,9 +132,10 @@ with their reasons:
   neutralizing MIM's charge reaches aref after the pair's kick. These four
   are the cases of the decide bench's bit pattern, and a case that pattern
   reads right is not thereby right for every pattern. Other patterns, run at
-  four of the other eight cases only, read right there (design notes, Decide
-  beyond the bench's pattern). The settling behind these errors reaches 16.8 mV at
-  the pin at the decide strobe (row settle_residue). A quarter to two fifths
+  four of the other eight cases only, read right there (study copies of the
+  bench on commit efd7237, extracted core; design notes, Decide beyond the
+  bench's pattern). The settling behind these errors reaches 16.8 mV at the
+  pin at the decide strobe (row settle_residue). A quarter to two fifths
   of it is already at the pair's input (4.4 mV at ss_cold and 0.2 V, 4.2 mV
   at tt and 2.8 V), and the four stages after the pair, each of 84 to 116 ps
   (an .ac study at tt and ss_hot), multiply it 2.8 to 3.8 times.
